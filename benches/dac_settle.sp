@@ -1,10 +1,11 @@
 dac top-weight step settling to half an lsb
 vdd vdd 0 {vdd}
-vref ref 0 1.0
-xrext ref ibias 0 rppd w=0.5u l=110.4u b=0
+.include benches/fixtures.spice
+xibias ibias 0 ibias_reference
 vpd pd 0 0
 vboost boost 0 0
-xbias vdd 0 ibias pd boost vbp vcp vbt bias
+vwake wake 0 0
+xbias vdd 0 ibias pd boost wake vbp vcp vbt bias
 xdac vdd 0 vbp vcp vdac b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b0_n b1_n b2_n b3_n b4_n b5_n b6_n b7_n b8_n b9_n b10_n b11_n dac
 xload vdac 0 cap_cmim w=18.2u l=18.2u
 

@@ -1,7 +1,9 @@
-* bias current from a 1.0 V reference through a kit rppd, as the PMIC makes it
+* bias current as the PMIC delivers it: VREF forced across an rppd of RL's width,
+* its current copied into the pin from a high-impedance output
 .subckt ibias_reference ibias vss
 vreference reference vss 1.0
-xr reference ibias vss rppd w=0.5u l=110.4u b=0
-* the reference line's own capacitance; without it ngspice lost convergence on ibias mid-run
-cline ibias vss 2p
+xr reference sense vss rppd w=2u l=773u b=0              ; 100 kohm at tt, so 10 uA
+vsense sense vss 0
+fcopy vss ibias vsense 1
+cline ibias vss 2p                                       ; the reference line
 .ends

@@ -32,7 +32,8 @@ xbare vdd 0 vinbare vdac vsbare trk cal sampler
 xibias ibias 0 ibias_reference
 vpd pd 0 0
 vboost boost 0 0
-xbias vdd 0 ibias pd boost vbp vcp vbt bias
+vwake wake 0 0
+xbias vdd 0 ibias pd boost wake vbp vcp vbt bias
 xen pen trk vdd 0 sg13g2_inv_1
 xpre vdd 0 vs vdac vbt pen outp outn preamp
 xlatch vdd 0 outp outn 0 q q_n latch

@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 // d_cosim wrapper: ngspice's Verilator bridge takes one input and one output vector.
-// reg_rdata stays inside because outputs wider than 32 bits came out scrambled.
+// reg_rdata and dout stay inside because outputs wider than 32 bits came out scrambled;
+// the codes reach the benches through the log below.
 module tidycal_cosim (
     input  wire [25:0] ins,
-    output wire [30:0] outs
+    output wire [19:0] outs
 );
     wire        clk       = ins[25];
     wire        rst_n     = ins[24];
@@ -16,17 +17,17 @@ module tidycal_cosim (
 
     wire [15:0] reg_rdata;
     wire [11:0] dac_b, dout;
-    wire        trk, cal_sw, pen, pd_a, boost, dvalid, ready;
+    wire        trk, cal_sw, pen, pd_a, boost, wake, dvalid, ready;
 
     tidycal_logic logic_core (
         .clk(clk), .rst_n(rst_n), .pd(pd), .cal(cal), .cmp(cmp),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
         .reg_rdata(reg_rdata), .dac_b(dac_b), .trk(trk), .cal_sw(cal_sw),
-        .pen(pen), .pd_a(pd_a), .boost(boost), .dout(dout), .dvalid(dvalid),
+        .pen(pen), .pd_a(pd_a), .boost(boost), .wake(wake), .dout(dout), .dvalid(dvalid),
         .ready(ready)
     );
 
-    assign outs = {dac_b, trk, cal_sw, pen, pd_a, boost, dout, dvalid, ready};
+    assign outs = {dac_b, trk, cal_sw, pen, pd_a, boost, wake, dvalid, ready};
 
     // log for the benches: every code, and the calibration result when READY rises
     reg ready_last = 1'b0;

@@ -15,6 +15,7 @@ module tidycal_logic (
     output logic        pen,
     output logic        pd_a,
     output logic        boost,
+    output logic        wake,
     output logic [11:0] dout,
     output logic        dvalid,
     output logic        ready
@@ -209,6 +210,7 @@ module tidycal_logic (
             pen         <= 1'b0;
             pd_a        <= 1'b0;
             boost       <= 1'b1;
+            wake        <= 1'b1;
             dout        <= '0;
             dvalid      <= 1'b0;
         end else begin
@@ -220,8 +222,7 @@ module tidycal_logic (
                         mode       <= reg_wdata[1:0];
                         first_bit  <= reg_wdata[7:4] < 4'd7 ? 4'd7 :
                                       reg_wdata[7:4] > 4'd11 ? 4'd11 : reg_wdata[7:4];
-                        log2_count <= reg_wdata[11:8] < 4'd2 ? 4'd2 :
-                                      reg_wdata[11:8] > 4'd8 ? 4'd8 : reg_wdata[11:8];
+                        log2_count <= reg_wdata[11:8] > 4'd8 ? 4'd8 : reg_wdata[11:8];
                     end
                     ADDR_WAKE:   wake_count <= reg_wdata[7:0] < 8'd8 ? 8'd8 : reg_wdata[7:0];
                     ADDR_OFFSET: offset <= reg_wdata;
@@ -245,6 +246,7 @@ module tidycal_logic (
                 state <= S_DOWN;
                 pd_a  <= 1'b1;
                 boost <= 1'b0;
+                wake  <= 1'b0;
                 halt();
             end else if ((cal_s || cal_fall) && (state == S_CONVERT || state == S_OFFSET || state == S_WEIGHT)) begin
                 // CAL abandons a conversion without DVALID
@@ -258,6 +260,7 @@ module tidycal_logic (
                             state <= S_WAKE;
                             pd_a  <= 1'b0;
                             boost <= 1'b1;
+                            wake  <= 1'b1;
                             cycle <= '0;
                         end
 
@@ -273,6 +276,7 @@ module tidycal_logic (
                             boost <= 1'b0;
                         if (cycle >= wake_count - 8'd1) begin
                             boost <= 1'b0;
+                            wake  <= 1'b0;
                             if (cal_s) begin
                                 state <= S_IDLE;
                             end else if (cal_pending || cal_fall) begin

@@ -1,4 +1,4 @@
-.subckt bias vdd vss ibias pd boost vbp vcp vbt
+.subckt bias vdd vss ibias pd boost wake vbp vcp vbt
 
 * control complements
 * boost_late follows boost by two gates, so the replica leaves vbp before its sink stops

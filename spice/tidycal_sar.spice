@@ -1,4 +1,4 @@
-.subckt tidycal_sar vdd vss vin ibias clk clk_logic dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5 dac_b6 dac_b7 dac_b8 dac_b9 dac_b10 dac_b11 trk cal_sw pen pd_a boost cmp
+.subckt tidycal_sar vdd vss vin ibias clk clk_logic dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5 dac_b6 dac_b7 dac_b8 dac_b9 dac_b10 dac_b11 trk cal_sw pen pd_a boost wake cmp
 
 * clock to the logic and the latch
 xclkbuf clk_logic clk vdd vss sg13g2_buf_4
@@ -38,9 +38,10 @@ xpen1 pen_mid pen vdd vss sg13g2_buf_1
 xpen2 pen_drv pen_mid vdd vss sg13g2_buf_1                 ; one stage more than trk so the switch opens first
 xpdbuf pd_drv pd_a vdd vss sg13g2_buf_2
 xboostbuf boost_drv boost vdd vss sg13g2_buf_2
+xwakebuf wake_drv wake vdd vss sg13g2_buf_2
 
 * analog blocks
-xbias vdd vss ibias pd_drv boost_drv vbp vcp vbt bias
+xbias vdd vss ibias pd_drv boost_drv wake_drv vbp vcp vbt bias
 xdac vdd vss vbp vcp vdac sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw0_n sw1_n sw2_n sw3_n sw4_n sw5_n sw6_n sw7_n sw8_n sw9_n sw10_n sw11_n dac
 xsampler vdd vss vin vdac vs trk_drv cal_drv sampler
 xpreamp vdd vss vs vdac vbt pen_drv pre_p pre_n preamp
@@ -64,6 +65,7 @@ cw_cal_drv cal_drv vss 10f
 cw_pen_drv pen_drv vss 10f
 cw_pd_drv pd_drv vss 20f
 cw_boost_drv boost_drv vss 10f
+cw_wake_drv wake_drv vss 10f
 cw_vin vin vss 20f
 cw_sw0 sw0 vss 8f
 cw_sw0_n sw0_n vss 8f

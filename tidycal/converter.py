@@ -23,9 +23,8 @@ MODE_FROM_K = 2
 DAC_BITS = 12
 RELTOL = 1e-3
 LOGIC_OUTPUTS = ([f"dac_b{k}" for k in reversed(range(DAC_BITS))]
-                 + ["trk", "cal_sw", "pen", "pd_a", "boost"]
-                 + [f"dout{k}" for k in reversed(range(12))] + ["dvalid", "ready"])
-ANALOG_CONTROLS = [f"dac_b{k}" for k in range(DAC_BITS)] + ["trk", "cal_sw", "pen", "pd_a", "boost"]
+                 + ["trk", "cal_sw", "pen", "pd_a", "boost", "wake", "dvalid", "ready"])
+ANALOG_CONTROLS = [f"dac_b{k}" for k in range(DAC_BITS)] + ["trk", "cal_sw", "pen", "pd_a", "boost", "wake"]
 
 
 class SimulationError(RuntimeError):
