@@ -1,11 +1,11 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
-RTL := rtl/tidycal_pkg.sv rtl/tidycal_logic.sv
+RTL := rtl/tidycal_pkg.sv rtl/tidycal_clock_gate.sv rtl/tidycal_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl synth demo test pytest signoff clean
+.PHONY: all rtl synth demo test pytest signoff crossings clean
 
 all: rtl synth
 
@@ -27,6 +27,14 @@ build/synth/tidycal_logic.v: $(RTL) flow/synth.ys
 # power-on calibration and six DC inputs at typical, printing the codes
 demo: all
 	signoff sim signoff/tidycal_sar.toml calibrate --corner tt
+
+# each block's shortest benches at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := dac_weights dac_op dac_noise sampler_track sampler_stress preamp_op latch_hold comparator_noise trial_settle
+crossings: all
+	mkdir -p build/crossings
+	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 4 -I{} sh -c \
+	  'signoff sim signoff/crossings/crossings.toml {} --schematic > build/crossings/{}.log 2>&1; echo "{} exit $$?"'
+	grep -h " = \|error\|fail" build/crossings/*.log | sort | uniq > build/crossings/summary.txt
 
 pytest:
 	python3 -m pytest -q tests

@@ -3,7 +3,7 @@
 from tidycal import bench, converter, measure
 from tidycal.converter import ADDR_CONTROL, MODE_FULL, Stimulus
 
-COUNT_LOG2 = 2
+COUNT_LOG2 = 0
 CALIBRATION_CYCLES = 158
 
 
@@ -14,7 +14,7 @@ def body():
     converter.power_on(stimulus, [(ADDR_CONTROL, converter.control_word(MODE_FULL, COUNT_LOG2))])
     stimulus.hold(1, cal=0)
     ready_cycle = len(stimulus.cycles) + 8 + CALIBRATION_CYCLES * (1 << COUNT_LOG2)
-    points, windows, stop = bench.dc_schedule(stimulus, ready_cycle + 2, conversions_each=2)
+    points, windows, stop = bench.dc_schedule(stimulus, ready_cycle + 2)
 
     result = bench.simulate(folder, root, vdd, stimulus, points, stop, "calibrate")
     if not result.calibration:

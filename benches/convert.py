@@ -2,7 +2,7 @@
 
 from tidycal import bench, converter, dacsim, measure
 
-COUNT_LOG2 = 2
+COUNT_LOG2 = 0
 
 
 def body():

@@ -3,7 +3,7 @@
 from tidycal import bench, converter, dacsim
 from tidycal.converter import PERIOD
 
-COUNT_LOG2 = 2
+COUNT_LOG2 = 0
 CONVERSIONS = 6
 VIN = 0.2234
 
@@ -21,7 +21,7 @@ def body():
     if "idd_avg" not in result.values:
         raise converter.SimulationError("the supply current was not measured")
     analog = -result.values["idd_avg"] * vdd * 1e6
-    logic = bench.logic_power(root, folder, "flow/logic_power.tcl")[3] * 1e6
+    logic = bench.logic_power(root, folder, "flow/logic_power.tcl", bench.logic_activity(root, folder))[3] * 1e6
     bench.report({"power_uw": analog + logic, "analog_uw": analog, "logic_uw": logic})
 
 

@@ -5,8 +5,9 @@ import numpy as np
 from tidycal import bench, converter, dacsim
 from tidycal.converter import PERIOD
 
-COUNT_LOG2 = 2
-SLEEP_CYCLES = 56
+COUNT_LOG2 = 0
+CODES_BEFORE = 4
+SLEEP_CYCLES = 30
 VIN = 0.2766
 
 
@@ -14,27 +15,32 @@ def body():
     root, folder, vdd = bench.context()
     _, weights, _ = dacsim.weights(folder, root, vdd)
 
+    # the first conversion after READY is dropped, the next four are the reference
     stimulus, ready_cycle = bench.start_offset_only(weights, COUNT_LOG2)
-    stimulus.hold(ready_cycle - len(stimulus.cycles) + 2 * bench.CONVERSION_CYCLES)
+    stimulus.hold(ready_cycle - len(stimulus.cycles) + (CODES_BEFORE + 1) * bench.CONVERSION_CYCLES)
+    sleep = stimulus.now()
     stimulus.hold(SLEEP_CYCLES, pd=1)
     release = stimulus.now()
     stimulus.hold(1, pd=0)
-    stop = release + 60 * PERIOD + 6 * bench.CONVERSION_CYCLES * PERIOD
+    stop = release + (20 + 3 * bench.CONVERSION_CYCLES) * PERIOD
 
     result = bench.simulate(folder, root, vdd, stimulus, [(0.0, VIN)], stop, "wake")
-    after = [(time, code) for time, code in bench.timed_codes(result, folder) if time > release]
-    if len(after) < 5:
-        raise converter.SimulationError(f"only {len(after)} codes came after the wake")
-    codes = np.array([code for _, code in after]) / 4
+    timed = bench.timed_codes(result, folder)
+    before = [code / 4 for time, code in timed if time < sleep]
+    after = [(time, code / 4) for time, code in timed if time > release]
+    if len(before) < CODES_BEFORE:
+        raise converter.SimulationError(f"only {len(before)} codes came before power-down")
+    if not after:
+        raise converter.SimulationError("no code came after the wake")
+    reference = np.mean(before[-CODES_BEFORE:])
 
-    # the first code within 1 LSB of the mean of the four after it
-    for index in range(len(codes) - 4):
-        settled = codes[index + 1:index + 5].mean()
-        if abs(codes[index] - settled) <= 1:
-            bench.report({"wake_us": (after[index][0] - release) * 1e6, "first_code_lsb": codes[index],
-                          "settled_code_lsb": settled})
+    # a code is valid within 1 LSB of the conversions of the same input before power-down
+    for time, code in after:
+        if abs(code - reference) <= 1:
+            bench.report({"wake_us": (time - release) * 1e6, "first_code_lsb": after[0][1],
+                          "reference_code_lsb": reference, "first_error_lsb": abs(after[0][1] - reference)})
             return
-    raise converter.SimulationError("no code after the wake came within 1 LSB of the four after it")
+    raise converter.SimulationError(f"no code after the wake came within 1 LSB of {reference:.2f} LSB")
 
 
 bench.main(body)

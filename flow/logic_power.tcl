@@ -3,7 +3,7 @@ read_verilog build/synth/tidycal_logic.v
 link_design tidycal_logic
 create_clock -name clk -period 35.714 [get_ports clk]
 
-# while converting, only the comparator decision moves among the inputs
-set_power_activity -input -activity 0
-set_power_activity -input_ports [get_ports cmp] -activity 0.5
+# activity of 100 simulated conversions of the synthesised netlist
+read_vcd -scope logic_activity/dut $::env(LOGIC_ACTIVITY_VCD)
+report_activity_annotation
 report_power

@@ -181,41 +181,37 @@ module tidycal_logic (
         bit_i    <= 4'd11;
     endtask
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // priority of the sequencer's events
+    wire abort     = pd_s && state != S_DOWN;
+    wire abandon   = !abort && (cal_s || cal_fall) &&
+                     (state == S_CONVERT || state == S_OFFSET || state == S_WEIGHT);
+    wire advance   = !abort && !abandon;
+    wire deciding  = state == S_CONVERT || state == S_OFFSET || state == S_WEIGHT;
+    wire conv_end  = advance && deciding && !sampling && last_bit;
+    wire cal_start = advance && state == S_WAKE && cycle >= wake_count - 8'd1 && !cal_s && (cal_pending || cal_fall);
+
+    // clock gates
+    // Only the sequencer runs on the free clock. The register file and the result take a clock at the
+    // end of a conversion or on a write, the calibration registers only while calibrating. Both gates
+    // open during reset too, so a reset held from power-up reaches their flops without an edge on rst_n.
+    wire clk_reg_enable = !rst_n || reg_we || conv_end;
+    wire clk_cal_enable = !rst_n || state == S_WAKE || state == S_OFFSET || state == S_WEIGHT;
+    logic clk_reg, clk_cal;
+    tidycal_clock_gate gate_reg (.clk(clk), .enable(clk_reg_enable), .gated(clk_reg));
+    tidycal_clock_gate gate_cal (.clk(clk), .enable(clk_cal_enable), .gated(clk_cal));
+
+    // register file and result
+    always_ff @(posedge clk_reg or negedge rst_n)
         if (!rst_n) begin
-            mode        <= MODE_FULL;
-            first_bit   <= 4'd7;
-            log2_count  <= 4'd5;
-            wake_count  <= 8'd14;
-            offset      <= '0;
+            mode       <= MODE_FULL;
+            first_bit  <= 4'd7;
+            log2_count <= 4'd5;
+            wake_count <= 8'd14;
+            offset     <= '0;
             for (int k = 7; k < 12; k++)
                 stored[k] <= W_DESIGN[k];
-            state       <= S_WAKE;
-            cal_pending <= 1'b0;
-            final_pass  <= 1'b0;
-            ready       <= 1'b0;
-            cycle       <= '0;
-            measurement <= '0;
-            bit_k       <= 4'd7;
-            bit_i       <= 4'd11;
-            sampling    <= 1'b0;
-            second      <= 1'b0;
-            order_ba    <= 1'b0;
-            code        <= '0;
-            sum_decided <= '0;
-            sum_first   <= '0;
-            accumulator <= '0;
-            trk         <= 1'b0;
-            cal_sw      <= 1'b0;
-            pen         <= 1'b0;
-            pd_a        <= 1'b0;
-            boost       <= 1'b1;
-            wake        <= 1'b1;
-            dout        <= '0;
-            dvalid      <= 1'b0;
+            dout       <= '0;
         end else begin
-            dvalid <= 1'b0;
-
             if (reg_we)
                 case (reg_addr)
                     ADDR_CONTROL: begin
@@ -234,12 +230,87 @@ module tidycal_logic (
                     default: ;
                 endcase
 
+            // a calibration result takes precedence over a write in the same cycle
+            if (conv_end)
+                case (state)
+                    S_CONVERT:
+                        dout <= dout_next;
+                    S_OFFSET:
+                        if (last_repeat)
+                            offset <= 16'((accumulator + offset_sample) >>> log2_count);
+                    S_WEIGHT:
+                        if (second && last_repeat)
+                            for (int k = 7; k < 12; k++)
+                                if (bit_k == 4'(k))
+                                    stored[k] <= 15'((accumulator + difference) >>> log2_count);
+                    default: ;
+                endcase
+        end
+
+    // calibration accumulators
+    always_ff @(posedge clk_cal or negedge rst_n)
+        if (!rst_n) begin
+            final_pass  <= 1'b0;
+            measurement <= '0;
+            bit_k       <= 4'd7;
+            order_ba    <= 1'b0;
+            sum_first   <= '0;
+            accumulator <= '0;
+        end else if (cal_start) begin
+            final_pass  <= 1'b0;
+            measurement <= '0;
+            accumulator <= '0;
+            order_ba    <= 1'b0;
+            bit_k       <= mode == MODE_FROM_K ? first_bit : 4'd7;
+        end else if (conv_end && state == S_OFFSET) begin
+            accumulator <= last_repeat ? '0 : accumulator + offset_sample;
+            measurement <= last_repeat ? '0 : measurement + 9'd1;
+        end else if (conv_end && state == S_WEIGHT) begin
+            if (!second) begin
+                sum_first <= sum_final;
+            end else if (!last_repeat) begin
+                accumulator <= accumulator + difference;
+                measurement <= measurement + 9'd1;
+                order_ba    <= !order_ba;
+            end else begin
+                accumulator <= '0;
+                measurement <= '0;
+                order_ba    <= 1'b0;
+                if (bit_k == 4'd11)
+                    final_pass <= 1'b1;
+                else
+                    bit_k <= bit_k + 4'd1;
+            end
+        end
+
+    // sequencer
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= S_WAKE;
+            cal_pending <= 1'b0;
+            ready       <= 1'b0;
+            cycle       <= '0;
+            bit_i       <= 4'd11;
+            sampling    <= 1'b0;
+            second      <= 1'b0;
+            code        <= '0;
+            sum_decided <= '0;
+            trk         <= 1'b0;
+            cal_sw      <= 1'b0;
+            pen         <= 1'b0;
+            pd_a        <= 1'b0;
+            boost       <= 1'b1;
+            wake        <= 1'b1;
+            dvalid      <= 1'b0;
+        end else begin
+            dvalid <= 1'b0;
+
             if (cal_fall) begin
                 cal_pending <= 1'b1;
                 ready       <= 1'b0;
             end
 
-            if (pd_s && state != S_DOWN) begin
+            if (abort) begin
                 // a calibration cut by PD restarts from the beginning after the wake
                 if (state == S_OFFSET || state == S_WEIGHT)
                     ready <= 1'b0;
@@ -248,7 +319,7 @@ module tidycal_logic (
                 boost <= 1'b0;
                 wake  <= 1'b0;
                 halt();
-            end else if ((cal_s || cal_fall) && (state == S_CONVERT || state == S_OFFSET || state == S_WEIGHT)) begin
+            end else if (abandon) begin
                 // CAL abandons a conversion without DVALID
                 state <= cal_s ? S_IDLE : S_WAKE;
                 cycle <= wake_count - 8'd1;
@@ -280,12 +351,7 @@ module tidycal_logic (
                             if (cal_s) begin
                                 state <= S_IDLE;
                             end else if (cal_pending || cal_fall) begin
-                                state       <= S_OFFSET;
-                                final_pass  <= 1'b0;
-                                measurement <= '0;
-                                accumulator <= '0;
-                                order_ba    <= 1'b0;
-                                bit_k       <= mode == MODE_FROM_K ? first_bit : 4'd7;
+                                state <= S_OFFSET;
                                 begin_sample(1'b0);
                             end else begin
                                 state <= S_CONVERT;
@@ -311,27 +377,19 @@ module tidycal_logic (
                         end else begin
                             case (state)
                                 S_CONVERT: begin
-                                    dout   <= dout_next;
                                     dvalid <= 1'b1;
                                     begin_sample(1'b1);
                                 end
 
                                 S_OFFSET: begin
-                                    accumulator <= accumulator + offset_sample;
-                                    measurement <= measurement + 9'd1;
                                     begin_sample(1'b0);
-                                    if (last_repeat) begin
-                                        offset      <= 16'((accumulator + offset_sample) >>> log2_count);
-                                        accumulator <= '0;
-                                        measurement <= '0;
-                                        if (mode == MODE_OFFSET || final_pass) begin
-                                            cal_pending <= 1'b0;
-                                            ready       <= 1'b1;
-                                            state       <= S_CONVERT;
-                                            begin_sample(1'b1);
-                                        end else begin
-                                            state <= S_WEIGHT;
-                                        end
+                                    if (last_repeat && (mode == MODE_OFFSET || final_pass)) begin
+                                        cal_pending <= 1'b0;
+                                        ready       <= 1'b1;
+                                        state       <= S_CONVERT;
+                                        begin_sample(1'b1);
+                                    end else if (last_repeat) begin
+                                        state <= S_WEIGHT;
                                     end
                                 end
 
@@ -339,29 +397,13 @@ module tidycal_logic (
                                     if (!second) begin
                                         // second residue from the same held sample
                                         second      <= 1'b1;
-                                        sum_first   <= sum_final;
                                         code        <= '0;
                                         bit_i       <= 4'd11;
                                         sum_decided <= '0;
                                     end else begin
-                                        accumulator <= accumulator + difference;
-                                        measurement <= measurement + 9'd1;
-                                        order_ba    <= !order_ba;
                                         begin_sample(1'b0);
-                                        if (last_repeat) begin
-                                            for (int k = 7; k < 12; k++)
-                                                if (bit_k == 4'(k))
-                                                    stored[k] <= 15'((accumulator + difference) >>> log2_count);
-                                            accumulator   <= '0;
-                                            measurement   <= '0;
-                                            order_ba      <= 1'b0;
-                                            if (bit_k == 4'd11) begin
-                                                final_pass <= 1'b1;
-                                                state      <= S_OFFSET;
-                                            end else begin
-                                                bit_k <= bit_k + 4'd1;
-                                            end
-                                        end
+                                        if (last_repeat && bit_k == 4'd11)
+                                            state <= S_OFFSET;
                                     end
 
                                 default: ;

@@ -47,17 +47,20 @@ def timed_codes(result, folder):
     return list(zip(times, result.codes))
 
 
-def dc_schedule(stimulus, start_cycle, conversions_each=3, inputs=DC_INPUTS):
-    """VIN steps for the DC inputs, each held for whole conversions from start_cycle on."""
+def dc_schedule(stimulus, start_cycle, window_cycles=17, inputs=DC_INPUTS):
+    """VIN steps for the DC inputs, one window each from start_cycle on.
+
+    A window of 17 cycles holds exactly one conversion whose hold edge comes at least 3 cycles after
+    the step, whatever the phase of the conversions."""
     points = [(0.0, inputs[0])]
     windows = []
     for index, volts in enumerate(inputs):
-        begin = (start_cycle + index * conversions_each * CONVERSION_CYCLES) * PERIOD
-        end = begin + conversions_each * CONVERSION_CYCLES * PERIOD
+        begin = (start_cycle + index * window_cycles) * PERIOD
+        end = begin + window_cycles * PERIOD
         if index:
             points += [(begin, inputs[index - 1]), (begin + 1e-9, volts)]
         windows.append((begin, end, volts))
-    stop = windows[-1][1] + 2 * CONVERSION_CYCLES * PERIOD
+    stop = windows[-1][1] + (CONVERSION_CYCLES + 1) * PERIOD
     return points, windows, stop
 
 
@@ -88,16 +91,40 @@ def start_offset_only(weights, count_log2):
     return stimulus, len(stimulus.cycles) + 8 + (1 << count_log2) * CONVERSION_CYCLES
 
 
-def logic_power(root, folder, script):
+def logic_activity(root, folder):
+    """VCD of the synthesised logic over 100 conversions, from a gate-level Icarus run."""
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    sources = [root / "flow" / "logic_activity.sv", root / "build" / "synth" / "tidycal_logic.v",
+               cells / "sg13g2_udp.v", cells / "sg13g2_stdcell.v"]
+    steps = [["iverilog", "-g2012", "-o", "logic_activity.vvp", *map(str, sources)],
+             ["vvp", "-n", "logic_activity.vvp"]]
+    log = ""
+    for step in steps:
+        done = subprocess.run(step, cwd=folder, capture_output=True, text=True, timeout=600)
+        log += done.stdout + done.stderr
+        if done.returncode != 0:
+            break
+    (folder / "logic_activity.log").write_text(log)
+    vcd = folder / "logic_activity.vcd"
+    if done.returncode != 0 or "worst code error" not in log or not vcd.exists():
+        raise SimulationError(f"the logic's activity run failed, see {folder / 'logic_activity.log'}")
+    return vcd
+
+
+def logic_power(root, folder, script, vcd=None):
     """OpenSTA's total row for the synthesised logic: internal, switching, leakage and total in watts."""
-    copy = folder / Path(script).name
-    copy.write_text((root / script).read_text())
-    done = subprocess.run(["sta", "-no_init", "-exit", str(copy)], cwd=root, capture_output=True, text=True,
-                          timeout=600)
-    (folder / f"{copy.stem}.log").write_text(done.stdout + done.stderr)
+    environment = dict(os.environ)
+    if vcd is not None:
+        environment["LOGIC_ACTIVITY_VCD"] = str(vcd)
+    name = Path(script).stem
+    done = subprocess.run(["sta", "-no_init", "-exit", str(root / script)], cwd=root, capture_output=True, text=True,
+                          timeout=600, env=environment)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     match = re.search(r"(?m)^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", done.stdout)
     if done.returncode != 0 or not match:
-        raise SimulationError(f"OpenSTA gave no power for the logic, see {folder / (copy.stem + '.log')}")
+        raise SimulationError(f"OpenSTA gave no power for the logic, see {folder / (name + '.log')}")
+    if vcd is not None and not re.search(r"(?m)^unannotated\s+0$", done.stdout):
+        raise SimulationError(f"the VCD left pins of the logic unannotated, see {folder / (name + '.log')}")
     return [float(value) for value in match.groups()]
 
 

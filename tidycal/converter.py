@@ -22,6 +22,10 @@ MODE_FROM_K = 2
 
 DAC_BITS = 12
 RELTOL = 1e-3
+
+# breakpoints while the latch regenerates
+STEP_WINDOW = (0.3e-9, 6e-9)
+STEP_SPACING = 80e-12
 LOGIC_OUTPUTS = ([f"dac_b{k}" for k in reversed(range(DAC_BITS))]
                  + ["trk", "cal_sw", "pen", "pd_a", "boost", "wake", "dvalid", "ready"])
 ANALOG_CONTROLS = [f"dac_b{k}" for k in range(DAC_BITS)] + ["trk", "cal_sw", "pen", "pd_a", "boost", "wake"]
@@ -29,6 +33,27 @@ ANALOG_CONTROLS = [f"dac_b{k}" for k in range(DAC_BITS)] + ["trk", "cal_sw", "pe
 
 class SimulationError(RuntimeError):
     pass
+
+
+def regeneration_breakpoints(stop_time, clock_stop=None):
+    """PWL corners every STEP_SPACING in a window after each falling clock edge.
+
+    ngspice's step control lets a step grow while the StrongARM integrates and then span the start of
+    regeneration, where Newton runs away and PSP103 returns NaN ('timestep too small'). Each corner of
+    this source is a breakpoint, so no step crosses the window."""
+    end = stop_time if clock_stop is None else min(stop_time, clock_stop)
+    offsets = []
+    offset = STEP_WINDOW[0]
+    while offset <= STEP_WINDOW[1] + 1e-15:
+        offsets.append(offset)
+        offset += STEP_SPACING
+    points = [(0.0, 0)]
+    edge = PERIOD / 2
+    while edge + STEP_WINDOW[1] < end:
+        for index, offset in enumerate(offsets):
+            points.append((edge + offset, index % 2))
+        edge += PERIOD
+    return points
 
 
 def control_word(mode, log2_count, first_bit=7):
@@ -87,6 +112,7 @@ def deck(root, vin_points, stimulus_file, stop_time, vdd, saves=(), measures=(),
     controls_digital = " ".join(f"{name}_d" for name in ANALOG_CONTROLS)
     controls_analog = " ".join(ANALOG_CONTROLS)
     top_ports = "vdd 0 vin ibias clk clk_logic " + controls_analog + " cmp"
+    steps = " ".join(f"{time:.6e} {level}" for time, level in regeneration_breakpoints(stop_time, clock_stop))
     lines = [
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -105,6 +131,8 @@ def deck(root, vin_points, stimulus_file, stop_time, vdd, saves=(), measures=(),
         f"vclock {'clk_free' if clock_stop else 'clk'} 0 pulse(0 {{vdd}} 0 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
         f"bclock clk 0 v = time < {clock_stop:.6e} ? v(clk_free) : 0" if clock_stop else "",
         f"xip {top_ports} tidycal_sar",
+        f"vsteps steps 0 pwl({steps})",
+        "rsteps steps 0 1meg",
         "",
         "aclock [clk_logic cmp] [clk_d cmp_d] to_digital",
         f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p)",
