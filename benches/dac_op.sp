@@ -1,4 +1,4 @@
-dac and bias margins to saturation, all bits on and all off
+dac and bias margins to saturation with vdac held at 0.44 v, all bits on and all off
 vdd vdd 0 {vdd}
 .include benches/fixtures.spice
 xibias ibias 0 ibias_reference
@@ -6,6 +6,7 @@ vpd pd 0 0
 vboost boost 0 0
 vwake wake 0 0
 vcode code 0 0
+vhold vdac 0 0.44
 xbias vdd 0 ibias pd boost wake vbp vcp vbt bias
 xdac vdd 0 vbp vcp vdac b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b0_n b1_n b2_n b3_n b4_n b5_n b6_n b7_n b8_n b9_n b10_n b11_n dac
 xinv0 b0_n code vdd 0 sg13g2_inv_1
@@ -34,37 +35,44 @@ xinv11 b11_n code vdd 0 sg13g2_inv_1
 xbuf11 b11 b11_n vdd 0 sg13g2_inv_1
 
 .control
+* diode-connected devices are saturated by their connection and are not listed
+* (in weak inversion at 125 C the model's vdss lies above their vgs)
+set sources = ( xs0a.xa.xm xs1a.xa.xm xs2a.xa.xa.xm xs3a.xa.xa.xa.xm xs4a.xa.xa.xa.xa.xm xs5a.xa.xa.xa.xa.xa.xm xs6a.xa.xa.xa.xa.xa.xm xms7 xms8 xms9 xms10 xms11 xmsp )
+set cascodes = ( xmc0 xmc1 xmc2 xmc3 xmc4 xmc5 xmc6 xmc7 xmc8 xmc9 xmc10 xmc11 xmcp )
+set bias_nmos = ( xmref xmbp xmcpsink xmtailsink xmbpc xmcpc xmtailc )
 let lowest = 1e6
+let x_max_v = 0
 foreach level 0 1
-  if $level = 1
-    alter vcode dc = $&supply
-  end
   op
-  let supply = v(vdd)
-  foreach dev n.xdac.xs0a.xa.xm.nsg13_lv_pmos n.xdac.xs1a.xa.xm.nsg13_lv_pmos n.xdac.xs2a.xa.xa.xm.nsg13_lv_pmos n.xdac.xs3a.xa.xa.xa.xm.nsg13_lv_pmos n.xdac.xs4a.xa.xa.xa.xa.xm.nsg13_lv_pmos n.xdac.xs5a.xa.xa.xa.xa.xa.xm.nsg13_lv_pmos n.xdac.xs6a.xa.xa.xa.xa.xa.xm.nsg13_lv_pmos n.xdac.xms7.nsg13_lv_pmos n.xdac.xms8.nsg13_lv_pmos n.xdac.xms9.nsg13_lv_pmos n.xdac.xms10.nsg13_lv_pmos n.xdac.xms11.nsg13_lv_pmos n.xdac.xmsp.nsg13_lv_pmos n.xdac.xmc0.nsg13_lv_pmos n.xdac.xmc1.nsg13_lv_pmos n.xdac.xmc2.nsg13_lv_pmos n.xdac.xmc3.nsg13_lv_pmos n.xdac.xmc4.nsg13_lv_pmos n.xdac.xmc5.nsg13_lv_pmos n.xdac.xmc6.nsg13_lv_pmos n.xdac.xmc7.nsg13_lv_pmos n.xdac.xmc8.nsg13_lv_pmos n.xdac.xmc9.nsg13_lv_pmos n.xdac.xmc10.nsg13_lv_pmos n.xdac.xmc11.nsg13_lv_pmos n.xdac.xmcp.nsg13_lv_pmos n.xbias.xmref.nsg13_lv_nmos n.xbias.xmbp.nsg13_lv_nmos n.xbias.xmdp.nsg13_lv_pmos n.xbias.xmcpd.nsg13_lv_pmos n.xbias.xmcpsink.nsg13_lv_nmos n.xbias.xmtail.nsg13_lv_pmos n.xbias.xmtailsink.nsg13_lv_nmos
-    let margin = 1000 * (abs(@{$dev}[vds]) - abs(@{$dev}[vdss]))
+  if $level = 1
+    let supply = v(vdd)
+    alter vcode dc = $&supply
+    op
+  end
+  foreach dev $sources $cascodes
+    let margin = 1000 * (abs(@n.xdac.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdac.{$dev}.nsg13_lv_pmos[vdss]))
     if $&margin < $&lowest
       let lowest = margin
-      set lowest_device = $dev
+      set lowest_device = xdac.$dev
+    end
+  end
+  foreach dev $bias_nmos
+    let margin = 1000 * (@n.xbias.{$dev}.nsg13_lv_nmos[vds] - @n.xbias.{$dev}.nsg13_lv_nmos[vdss])
+    if $&margin < $&lowest
+      let lowest = margin
+      set lowest_device = xbias.$dev
+    end
+  end
+  foreach node x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 xp
+    let x = v(xdac.$node)
+    if $&x > $&x_max_v
+      let x_max_v = x
     end
   end
 end
-let x_on = vector(12)
-let x_on[0] = v(xdac.x0)
-let x_on[1] = v(xdac.x1)
-let x_on[2] = v(xdac.x2)
-let x_on[3] = v(xdac.x3)
-let x_on[4] = v(xdac.x4)
-let x_on[5] = v(xdac.x5)
-let x_on[6] = v(xdac.x6)
-let x_on[7] = v(xdac.x7)
-let x_on[8] = v(xdac.x8)
-let x_on[9] = v(xdac.x9)
-let x_on[10] = v(xdac.x10)
-let x_on[11] = v(xdac.x11)
-let x_max_v = vecmax(x_on)
+setplot const
 echo "lowest margin at $lowest_device"
-let min_margin_mv = lowest
-print min_margin_mv x_max_v
+let margin_min_mv = lowest
+print margin_min_mv x_max_v
 .endc
 .end

@@ -1,4 +1,4 @@
-dac bit weights, pedestal and redundancy at dc
+dac bit weights, pedestal, redundancy and full scale at dc
 vdd vdd 0 {vdd}
 .include benches/fixtures.spice
 xibias ibias 0 ibias_reference
@@ -75,6 +75,12 @@ setplot const
 let lsb = 0.3 / 1024
 let ped_v = $ped
 let fullscale_v = $vall - $ped
+
+* full scale against its typical value, a design constant from dac_weights at tt
+let full_scale_tt = 0.38067
+let full_scale_v = fullscale_v
+let full_scale_dev_pct = 100 * abs(full_scale_v / full_scale_tt - 1)
+
 let w = vector(12)
 let w[0] = ($vbit0 - $ped) / lsb
 let w[1] = ($vbit1 - $ped) / lsb
@@ -110,7 +116,7 @@ let w8 = w[8]
 let w9 = w[9]
 let w10 = w[10]
 let w11 = w[11]
-print ped_v fullscale_v
+print ped_v fullscale_v full_scale_v full_scale_dev_pct
 print w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11
 print redundancy_lsb
 .endc

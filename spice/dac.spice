@@ -78,12 +78,12 @@ XMon0 vdac b0_n x0 x0 sg13_lv_pmos w=0.15u l=0.3u ng=1
 XMoff0 vss b0 x0 x0 sg13_lv_pmos w=0.15u l=0.3u ng=1
 XMon1 vdac b1_n x1 x1 sg13_lv_pmos w=0.15u l=0.3u ng=1
 XMoff1 vss b1 x1 x1 sg13_lv_pmos w=0.15u l=0.3u ng=1
-XMon2 vdac b2_n x2 x2 sg13_lv_pmos w=0.15u l=0.3u ng=1
-XMoff2 vss b2 x2 x2 sg13_lv_pmos w=0.15u l=0.3u ng=1
+XMon2 vdac b2_n x2 x2 sg13_lv_pmos w=0.2u l=0.3u ng=1
+XMoff2 vss b2 x2 x2 sg13_lv_pmos w=0.2u l=0.3u ng=1
 XMon3 vdac b3_n x3 x3 sg13_lv_pmos w=0.3u l=0.3u ng=2
 XMoff3 vss b3 x3 x3 sg13_lv_pmos w=0.3u l=0.3u ng=2
-XMon4 vdac b4_n x4 x4 sg13_lv_pmos w=0.5u l=0.3u ng=2
-XMoff4 vss b4 x4 x4 sg13_lv_pmos w=0.5u l=0.3u ng=2
+XMon4 vdac b4_n x4 x4 sg13_lv_pmos w=0.6u l=0.3u ng=2
+XMoff4 vss b4 x4 x4 sg13_lv_pmos w=0.6u l=0.3u ng=2
 XMon5 vdac b5_n x5 x5 sg13_lv_pmos w=0.9u l=0.3u ng=2
 XMoff5 vss b5 x5 x5 sg13_lv_pmos w=0.9u l=0.3u ng=2
 XMon6 vdac b6_n x6 x6 sg13_lv_pmos w=1.6u l=0.3u ng=2

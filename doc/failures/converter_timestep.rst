@@ -10,9 +10,22 @@ named node ibias as the one that would not converge. Waveforms saved up to the f
 digital event at that moment and a latch input of about -2.5 mV.
 
 The decks add rshunt of 1e12 ohm, and the bench's IBIAS source carries 2 pF of line capacitance.
-Neither ends the failures: in the clean-clone run the convert bench at ss_cold stopped at 3.06 us
+Neither ended the failures: in the clean-clone run the convert bench at ss_cold stopped at 3.06 us
 and the power bench at tt at 3.95 us, while convert, wake and top_weight at the other points ran
 through. The comparator bench met the same failure once in 80 runs (ff_hot, seed 5, at 39 ns, trouble
-with node vbt), so it is not tied to the cosimulated logic. The cause is not found yet. The next step is a latch-only transient that repeats the
-decision at the failing input with the same tolerances, to tell the latch's devices from the rppd
-thermal node of the IBIAS resistor.
+with node vbt), so it is not tied to the cosimulated logic.
+
+The cause lies in the step control. While the StrongARM integrates, its nodes move in straight lines, so
+ngspice lets the step grow to 0.1 to 1 ns, and such a step spans the start of regeneration, whose time
+constant is about 45 ps at ff_hot. Newton then runs away to node voltages of 1e8 V, PSP103 returns NaN,
+and every shorter retry starts from that NaN until the step reaches 1e-21 s. The node that ngspice names
+is only the first node of the deck. rshunt, gmin and other tolerances only move the stop.
+
+Each whole-converter deck now carries a PWL source on a node of its own (through 1 Mohm to ground)
+whose corners fall every 80 ps from 0.3 to 6 ns after each falling clock edge. Every corner is a
+breakpoint, so no step crosses the window in which the latch starts to regenerate. The window reaches
+2 ns past the 4 ns in which regeneration was seen to start, for decisions on tiny inputs. The convert
+bench at ss_cold, which had stopped at 3.06 us, ran through with it, and whole-converter runs took 3.7
+to 4.0 CPU seconds a clock cycle with the window against 3.9 to 4.1 before (convert and calibrate at
+tt and convert at ss_cold, with up to six runs sharing eight cores). The comparator bench caps the
+step at 50 ps instead, because its one decision is short.
