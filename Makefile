@@ -5,9 +5,9 @@ RTL := rtl/tidycal_pkg.sv rtl/tidycal_clock_gate.sv rtl/tidycal_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl synth demo test pytest signoff crossings clean
+.PHONY: all rtl synth layout plots demo test pytest signoff crossings clean
 
-all: rtl synth
+all: rtl synth layout
 
 rtl: build/rtl/tidycal_cosim.so
 
@@ -23,6 +23,15 @@ build/synth/tidycal_logic.v: $(RTL) flow/synth.ys
 	mkdir -p build/synth
 	cp $(STDCELL_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib build/synth/typ.lib
 	yosys -q -l build/synth/yosys.log flow/synth.ys
+
+layout: build/dac/dac_extracted.spice
+
+build/dac/dac_extracted.spice: layout/dac_layout.py spice/dac.spice
+	python3 layout/dac_layout.py
+
+# the committed picture of the drawn DAC
+plots: build/dac/dac_extracted.spice
+	python3 layout/dac_png.py
 
 # power-on calibration and six DC inputs at typical, printing the codes
 demo: all

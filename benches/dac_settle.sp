@@ -1,6 +1,7 @@
 dac top-weight step settling to half an lsb
 vdd vdd 0 {vdd}
 .include benches/fixtures.spice
+.include ../spice/bias.spice
 xibias ibias 0 ibias_reference
 vpd pd 0 0
 vboost boost 0 0

@@ -50,10 +50,11 @@ xcmpbuf cmp q vdd vss sg13g2_buf_1
 xqnload q_n_load q_n vdd vss sg13g2_inv_1                 ; balances the latch outputs
 
 * estimated wire loads
+* the DAC's own wiring is in its extraction, so the DAC nets carry only the runs between blocks
 cw_vs vs vss 30f
-cw_vdac vdac vss 60f
-cw_vbp vbp vss 100f
-cw_vcp vcp vss 50f
+cw_vdac vdac vss 30f
+cw_vbp vbp vss 50f
+cw_vcp vcp vss 25f
 cw_vbt vbt vss 30f
 cw_pre_p pre_p vss 10f
 cw_pre_n pre_n vss 10f
@@ -67,28 +68,28 @@ cw_pd_drv pd_drv vss 20f
 cw_boost_drv boost_drv vss 10f
 cw_wake_drv wake_drv vss 10f
 cw_vin vin vss 20f
-cw_sw0 sw0 vss 8f
-cw_sw0_n sw0_n vss 8f
-cw_sw1 sw1 vss 8f
-cw_sw1_n sw1_n vss 8f
-cw_sw2 sw2 vss 8f
-cw_sw2_n sw2_n vss 8f
-cw_sw3 sw3 vss 8f
-cw_sw3_n sw3_n vss 8f
-cw_sw4 sw4 vss 8f
-cw_sw4_n sw4_n vss 8f
-cw_sw5 sw5 vss 8f
-cw_sw5_n sw5_n vss 8f
-cw_sw6 sw6 vss 8f
-cw_sw6_n sw6_n vss 8f
-cw_sw7 sw7 vss 8f
-cw_sw7_n sw7_n vss 8f
-cw_sw8 sw8 vss 8f
-cw_sw8_n sw8_n vss 8f
-cw_sw9 sw9 vss 8f
-cw_sw9_n sw9_n vss 8f
-cw_sw10 sw10 vss 8f
-cw_sw10_n sw10_n vss 8f
-cw_sw11 sw11 vss 8f
-cw_sw11_n sw11_n vss 8f
+cw_sw0 sw0 vss 5f
+cw_sw0_n sw0_n vss 5f
+cw_sw1 sw1 vss 5f
+cw_sw1_n sw1_n vss 5f
+cw_sw2 sw2 vss 5f
+cw_sw2_n sw2_n vss 5f
+cw_sw3 sw3 vss 5f
+cw_sw3_n sw3_n vss 5f
+cw_sw4 sw4 vss 5f
+cw_sw4_n sw4_n vss 5f
+cw_sw5 sw5 vss 5f
+cw_sw5_n sw5_n vss 5f
+cw_sw6 sw6 vss 5f
+cw_sw6_n sw6_n vss 5f
+cw_sw7 sw7 vss 5f
+cw_sw7_n sw7_n vss 5f
+cw_sw8 sw8 vss 5f
+cw_sw8_n sw8_n vss 5f
+cw_sw9 sw9 vss 5f
+cw_sw9_n sw9_n vss 5f
+cw_sw10 sw10 vss 5f
+cw_sw10_n sw10_n vss 5f
+cw_sw11 sw11 vss 5f
+cw_sw11_n sw11_n vss 5f
 .ends
