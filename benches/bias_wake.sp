@@ -1,4 +1,4 @@
-bias wake from power-down with boost and filter bypass, full-scale settling, bias power and power-down current
+bias wake from power-down with the wake replica and filter bypass, full-scale error and settling, bias power and power-down current
 vdd vdd 0 {vdd}
 vbias_supply vdd_bias 0 {vdd}
 vlogic logic 0 {vdd}

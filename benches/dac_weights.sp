@@ -77,7 +77,7 @@ let ped_v = $ped
 let fullscale_v = $vall - $ped
 
 * full scale against its typical value, a design constant from dac_weights at tt
-let full_scale_tt = 0.38067
+let full_scale_tt = 0.38050
 let full_scale_v = fullscale_v
 let full_scale_dev_pct = 100 * abs(full_scale_v / full_scale_tt - 1)
 

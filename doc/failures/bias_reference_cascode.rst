@@ -7,5 +7,6 @@ ss_hot and ff_hot. The reference then sat 30 to 100 mV below the mirror legs' dr
 leg's ratio moved from -1.1% to +3.2% against tt (operating points of bias and dac at the four
 corners). The reference cascode is now diode-connected at the pin, and a current of about 1% of
 IBIAS through an rhigh resistor and a small diode sets the gap between the pin and nref. Every
-bottom drain sits at 0.23 to 0.26 V, and dac_weights gives full scale within 0.19% of tt at every
-corner.
+bottom drain sits at 0.23 to 0.26 V, and dac_weights gave full scale within 0.19% of tt at every
+corner. With the MIM filter capacitor and the 50 kohm filter that followed, full scale is within
+-0.74% to +0.10% of tt.
