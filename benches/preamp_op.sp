@@ -1,10 +1,16 @@
-preamp gain, bandwidth, input capacitance and saturation margins over the input range
+preamp gain, pole, input capacitance, supply current and saturation margins at inputs from 0.06 to 0.44 V
 
-* bias stand-in: the 4u/1u PMOS diode of the bias block fed from 10 uA
 vdd vdd 0 {vdd}
-ibias vbt 0 10u
-xbias vbt vbt vdd vdd sg13_lv_pmos w=4u l=1u
 
+* bias from the reference current
+.include benches/fixtures.spice
+xibias ibias 0 ibias_reference
+vpd pd 0 0
+vboost boost 0 0
+vwake wake 0 0
+xbias vdd 0 ibias pd boost wake vbp vcp vbt bias
+
+* preamp on its own supply, so its current reads apart
 vddp vddp 0 {vdd}
 ven en 0 {vdd}
 vcm cm 0 0.25
@@ -20,34 +26,34 @@ xqn qni q_n vdd 0 sg13g2_inv_1
 
 .control
 set tags = ( _006 _0078 _010 _025 _040 _044 )
-let worst = 1
+let gain_min = 1e3
+let margin_min = 1e3
+let bw_min = 1e12
 let i = 1
 foreach vc 0.06 0.078 0.1 0.25 0.4 0.44
   set tag = $tags[$&i]
   alter vcm dc=$vc
   op
 
-  * saturation margins
+  * saturation margins of every device meant to be saturated
+  * The diodes are saturated by construction, and the tail switch and XMx are switches.
   * These read device parameters, so the bench runs with --schematic.
   let m_tail = v(vddp) - v(xdut.tail) - @n.xdut.xmtail.nsg13_lv_pmos[vdss]
   let m_1 = v(xdut.cs) - v(outn) - @n.xdut.xm1.nsg13_lv_pmos[vdss]
   let m_2 = v(xdut.cs) - v(outp) - @n.xdut.xm2.nsg13_lv_pmos[vdss]
   let m_s1 = v(outn) - @n.xdut.xms1.nsg13_lv_nmos[vdss]
   let m_s2 = v(outp) - @n.xdut.xms2.nsg13_lv_nmos[vdss]
-  let m_leg = v(vddp) - v(xdut.nb) - @n.xdut.xmleg.nsg13_lv_pmos[vdss]
-  let m_nd = v(xdut.nb) - @n.xdut.xmnd.nsg13_lv_nmos[vdss]
-  let m = min(min(min(m_tail, m_1), min(m_2, m_s1)), min(min(m_s2, m_leg), m_nd)) * 1000
-  let idd = -i(vddp) * 1e6
+  let m_leg = v(vddp) - v(xdut.na) - @n.xdut.xmleg.nsg13_lv_pmos[vdss]
+  let m_tn = v(xdut.vtl) - @n.xdut.xmtn.nsg13_lv_nmos[vdss]
+  let m_lb = v(vddp) - v(xdut.nb) - @n.xdut.xmlb.nsg13_lv_pmos[vdss]
+  let m = 1000*min(min(min(m_tail, m_1), min(m_2, m_s1)), min(min(m_s2, m_leg), min(m_tn, m_lb)))
+  let idd = -i(vddp)*1e6
+  let level = v(outp)
+  set m_now = "$&m"
   echo "margin_mv$tag = $&m"
-  echo "out_v$tag = $&v(outp)"
+  echo "out_v$tag = $&level"
   echo "idd_ua$tag = $&idd"
-  if $vc gt 0.07
-    if $vc lt 0.41
-      if m lt worst*1000
-        let worst = m/1000
-      end
-    end
-  end
+  destroy all
 
   ac dec 20 1e3 1e10
   let gl = mag(v(outp,outn))
@@ -61,9 +67,20 @@ foreach vc 0.06 0.078 0.1 0.25 0.4 0.44
   echo "gain$tag = $&g0"
   echo "bw_mhz$tag = $&bw_mhz"
   echo "cin_ff$tag = $&cin_ff"
+  set g_now = "$&g0"
+  set bw_now = "$&bw_mhz"
+  destroy all
+  setplot const
+  let g = $g_now
+  let bw = $bw_now
+  let m = $m_now
+  let gain_min = min(gain_min, g)
+  let margin_min = min(margin_min, m)
+  let bw_min = min(bw_min, bw)
   let i = i + 1
 end
-let min_margin_mv = worst*1000
-print min_margin_mv
+let margin_min_mv = margin_min
+let bw_min_mhz = bw_min
+print gain_min margin_min_mv bw_min_mhz
 .endc
 .end

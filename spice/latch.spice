@@ -4,15 +4,16 @@ XMenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * tail and input pair
-XMtail tail en_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u        ; sets the integration time with the capacitors below
-XM1 x1 inp tail vdd sg13_lv_pmos w=4u l=0.2u ng=2          ; 2.5 mV sigma
-XM2 x2 inn tail vdd sg13_lv_pmos w=4u l=0.2u ng=2
+XMtail tail en_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3    ; sets the integration time with the capacitors below
+XM1 x1 inp tail vdd sg13_lv_pmos w=16u l=0.2u ng=8         ; 1.3 mV sigma
+XM2 x2 inn tail vdd sg13_lv_pmos w=16u l=0.2u ng=8
 
 * integration capacitors
 * The pair integrates its noise for as long as these take to reach the threshold of the
-* cross-coupled pair (about 0.7 ns at tt), which brings its noise near 300 uV.
-XCx1 x1 vss cap_cmim w=8u l=8u
-XCx2 x2 vss cap_cmim w=8u l=8u
+* cross-coupled pair (about 0.7 ns at tt and 0.36 ns at ff_hot), which keeps its noise at
+* its own input near 145 uV at tt and 210 uV at ff_hot.
+XCx1 x1 vss cap_cmim w=16u l=16u
+XCx2 x2 vss cap_cmim w=16u l=16u
 
 * regeneration
 XM3 outn outp x1 vdd sg13_lv_pmos w=1u l=0.13u
