@@ -75,13 +75,13 @@ XMdp bpd bpd vdd vdd sg13_lv_pmos w=50.4u l=5u ng=336          ; unit fingers at
 XMbpoff bpd pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * vbp filter
-* The array's gate leakage (about 2 nA at 125 C) crosses XRf, and the bypass removes that
-* drop while it is closed, so the first conversion after a wake sees vbp off by the whole
-* drop. 50 kohm keeps it at 0.1 to 0.2 mv (0.1 to 0.2% of full scale).
-* The bypass is a long nmos, which still conducts at ss_cold with vbp near 0.49 v, beside a
-* pmos for the start of the slew from vdd. Half-size dummies on the array side take back
-* the charge the switches release into vbp when the bypass opens.
-XRf bpd vbp vss rhigh w=0.5u l=18.3u b=0                        ; 50 kohm
+* A small filter only. The array's gate leakage (about 2 nA at 125 C) crosses XRf, and any
+* drop or charge left on the array side decays with XRf times vbp's 40 pF. With 50 kohm that
+* tail moved the first code after a wake by 4 to 7 LSB, with 10 kohm by 1.5 LSB. The bypass
+* still shorts it while waking. The bypass is a long nmos, which conducts at ss_cold with vbp
+* near 0.49 v, beside a pmos for the start of the slew from vdd. Half-size dummies on the array
+* side take back the charge the switches release into vbp when the bypass opens.
+XRf bpd vbp vss rhigh w=0.5u l=0.5u b=0                         ; about 2 kohm, a pole near 2 mhz
 XMfn bpd bypass vbp vss sg13_lv_nmos w=32u l=0.5u ng=4
 XMfp bpd bypass_n vbp vdd sg13_lv_pmos w=16u l=0.13u ng=2
 XMfnd vbp bypass_n vbp vss sg13_lv_nmos w=24u l=0.5u ng=3

@@ -18,3 +18,14 @@ The MIM capacitor also removes the MOS capacitor's channel noise, so dac_noise a
 and 115.5 uV before. A 0.05% error needs a drop under about 45 uV, or 20 kohm, and that gave
 119.3 uV at tt, so this drop is the floor of the wake error until the array leaks less or vbp
 carries more capacitance.
+
+Whole-converter runs at tt with the extracted DAC then showed the filter's tail in the rows
+themselves. With 200 kohm, vbp was still settling through the first microseconds after reset, and
+the convert bench read 4.4 LSB (schematic DAC) and 5.4 LSB (extracted) where the first-cut bias had
+given 0.19 LSB with the same preamp. With 50 kohm, the first code after a wake was 4.25 LSB off the
+conversions before PD at tt and 7.0 LSB at ss_cold, and the codes after it stayed off. With 10 kohm
+the first code was 1.5 LSB off and the wake took 1.58 us (dc_error 0.14 LSB). With about 2 kohm
+(rhigh of one square) the first code was 0.38 LSB off and the wake took 1.08 us (dc_error 0.86 LSB).
+The filter is now that small. dac_noise at 0.38 V and ss_hot rose from 125.9 uV (50 kohm) to
+131.8 uV (10 kohm) and 139.2 uV (2 kohm), so the DAC-node noise row stays unmet with the DAC's
+own sources and RL (about 95 uV) as its largest part.
