@@ -48,9 +48,10 @@ crossings: all
 pytest:
 	python3 -m pytest -q tests
 
+# every configuration runs, and the target fails afterwards if any of them failed
 signoff: all
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it and reported faults they could show.
-A second review of the plan added cases S1 to S5. Each row names the failing case, its severity, the fix
+A second review of the plan added cases S1 to S5. The first cut's runs at typical were then read as a
+design review reads them, which gave cases F1 to F8, and a review of the revised plan added V1 to V6. Each row names the failing case, its severity, the fix
 taken and the test or run that covers it. A run that has not been made yet is said to be pending, and
 stands in ``signoff/pending``.
 
@@ -99,11 +100,91 @@ stands in ``signoff/pending``.
      - Rescaling the measured set in the top-weight row hides 44% of the error of bit 11.
      - major
      - The top-weight bench scales the DAC block's weights once, writes bits 7 to 10 and compares the
-       engine's bit 11 directly, without rescaling the measured set. The locked row's description still
-       speaks of scaling both sets.
+       engine's bit 11 directly, without rescaling the measured set. The row's description says so.
      - ``top_weight``.
    * - S5
      - Weights stored at -40 C and used at 125 C drift apart if narrow and wide sources differ in threshold.
      - major
      - Bits 7 to 11 and the pedestal are built from fingers of the unit's width.
      - DAC netlist. The model run across temperature is pending with the model.
+   * - F1
+     - The DAC's full scale moved from -17.5% to +14.9% over the corners, because IBIAS came from 1.0 V
+       through a resistor into the pin and the 1 um NMOS reference saw unequal drain voltages.
+     - blocking
+     - IBIAS is VREF/R delivered from a high-impedance output, and every bench models it so. The NMOS
+       reference has 4 um channels, and every bottom device sits near 0.24 V under a low-voltage cascode
+       with one shared gate.
+     - Row ``full_scale`` (``dac_weights``, within 1% of typical at every corner). Row ``dc_error``.
+   * - F2
+     - The DAC node's noise was twice its 90 uV budget, most of it 1/f noise of the reference chain.
+     - blocking
+     - Sixteen times the reference's gate area, a 200 kohm rhigh filter on vbp bypassed for the whole
+       wake count, and 20 pF on the array's side of it.
+     - Row ``dac_noise`` at VDAC 0.25 and 0.38 V at every corner. The DAC's own sources and RL give
+       about 95 uV before any bias noise, so the row is not met (``signoff/pending``).
+   * - F3
+     - The comparator's noise is worst at the ends of the range, which the bench never ran.
+     - blocking
+     - The preamp is sized at ff_hot and 0.1 V. The row takes the worst of 0.1, 0.25 and 0.4 V.
+     - Row ``noise`` (``comparator_noise`` at three inputs).
+   * - F4
+     - The preamp's gain fell to 3.9 at 0.06 V at ff_hot, and devices left saturation at 0.44 V.
+     - major
+     - Loads and bleed resized, worst gain and margin taken over 0.06 to 0.44 V.
+     - Rows ``preamp_gain`` and ``preamp_margin`` (``preamp_op`` at six inputs).
+   * - F5
+     - The comparator benches used an ideal bias, a plain switch and an ideal reference input.
+     - major
+     - The benches instantiate the bias and sampler blocks and drive the other input from the DAC with
+       RL, with IBIAS as in F1.
+     - Rows ``offset`` and ``noise``.
+   * - F6
+     - The DAC operating-point bench left out the steering switches and the top of the range.
+     - minor
+     - ``dac_op`` holds VDAC at 0.44 V with all bits on and all off, includes the switches, and reports
+       the highest X node against 0.58 V. The switches of bits 2 and 4 were widened.
+     - ``dac_op`` at every corner (design bench, with ``--schematic``).
+   * - F7
+     - The X nodes' well capacitance is missing from the schematic.
+     - minor
+     - The drawn DAC brings it in through extraction.
+     - Row ``settle`` on the extracted DAC in both configurations, row ``dc_error``.
+   * - F8
+     - Whole-converter transients stopped on 'timestep too small', and CI ran 85 minutes.
+     - blocking
+     - Breakpoints every 80 ps from 0.3 to 6 ns after each falling clock edge, a 50 ps step cap in the
+       comparator bench, calibration at N = 1 in the calibrate bench, and one settled conversion for
+       each DC input.
+     - Every whole-converter bench at every corner in the clean-clone run. CI wall time in the README.
+   * - V1
+     - Three times the preamp current cannot bring 190 uV at ff_hot and 0.1 V under 100 uV.
+     - blocking
+     - The preamp carries about 140 uA and is sized at ff_hot and 0.1 V.
+     - Row ``noise``, row ``power``.
+   * - V2
+     - The vbp filter's floor was taken at 27 C on the array's gate capacitance alone.
+     - major
+     - 20 pF of added capacitance on the array's side of the filter.
+     - Row ``dac_noise`` at 0.38 V at ss_hot and ff_hot.
+   * - V3
+     - The calibrate bench alone ran about an hour.
+     - major
+     - Power-on calibration at N = 1 (the register now takes counts from 1), six DC inputs with one
+       settled conversion each, and the longest run first in row order.
+     - The calibrate bench's time and the CI wall time in the README.
+   * - V4
+     - Matching the reference's drains to its diode does not fit in 1.08 V.
+     - major
+     - A low-voltage cascode with one shared gate holds every bottom drain near 0.24 V.
+     - Row ``full_scale`` at ss_cold.
+   * - V5
+     - The wake row could not see the filter's slow tail.
+     - major
+     - The first code after the wake is compared with the mean of four conversions of the same input
+       made before PD.
+     - Row ``wake``.
+   * - V6
+     - The low bits outrun their guards with a slow preamp.
+     - minor
+     - The preamp's pole stays at or above 32 MHz at ss_hot.
+     - ``trial_settle`` for bits 3, 4, 5 and 10 at ss_hot (design bench).

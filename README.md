@@ -1,10 +1,10 @@
 # tidycal-sar
 
-tidycal-sar is a 10-bit, 2 MS/s successive-approximation ADC for the rail telemetry of a power-management chip on IHP SG13G2 at 1.2 V. The input (0.1 to 0.4 V) is sampled on a 2 pF MIM capacitor by a bootstrapped switch and compared, through a resistively loaded PMOS preamp and a StrongARM latch, with the output of a separate current-steering DAC. The DAC is a radix-1.78 array of cascoded PMOS current sources steered into an rppd load, so every decision leaves room for an error that later decisions correct. At power-on the converter samples its own DAC through a calibration switch, captures the comparator offset and measures its five upper weights against the weights below them, using only additions and subtractions. The results stay in flip-flops that remain powered through power-down, so a wake needs no calibration.
+tidycal-sar is a 10-bit, 2 MS/s successive-approximation ADC for the rail telemetry of a power-management chip on IHP SG13G2 at 1.2 V. The input (0.1 to 0.4 V) is sampled on a 2 pF MIM capacitor by a bootstrapped switch and compared, through a resistively loaded PMOS preamp and a StrongARM latch, with the output of a separate current-steering DAC. The DAC is a radix-1.78 array of cascoded PMOS current sources steered into an rppd load, so every decision leaves room for an error that later decisions correct. At power-on the converter samples its own DAC through a calibration switch, captures the comparator offset and measures its five upper weights against the weights below them, using only additions and subtractions. The results stay in flip-flops that remain powered through power-down, so a wake needs no calibration. The DAC is drawn in Magic from the kit's device generators by a script and signed off extracted.
 
 The weight measurement and the DAC style follow "A 480 mW 2.6 GS/s 10b Time-Interleaved ADC With 48.5 dB SNDR up to Nyquist in 65 nm CMOS" (IEEE Journal of Solid-State Circuits, 2011), section VI.
 
-The design is a first cut at the typical corner. Corners, mismatch closure, the DAC layout, the real-number model and the logic's flow come later, and everything still open stands in `signoff/pending`.
+Every analog block has been sized over the four locked corners, and the DAC is drawn. The real-number model, the logic's own bench and reset test and its OpenROAD flow come next, and everything still open stands in `signoff/pending`.
 
 ## Results
 
@@ -43,13 +43,14 @@ The power figure (329 uW in the transistors, 403 uW in the logic) and the power-
 
 | Block | File | Contents |
 |---|---|---|
-| bias | `spice/bias.spice` | NMOS reference from IBIAS, vbp diode at the DAC's current density (40 uA), vcp leg, preamp tail diode, a ten-times replica of the vbp diode switched in for 6 cycles after a wake, power-down switches |
+| bias | `spice/bias.spice` | NMOS reference of 4 um channels with every bottom drain held near 0.24 V by low-voltage cascodes, vbp diode at the DAC's current density (20 uA) behind a 2 kohm filter and 20 pF of MIM, vcp divided from a diode leg, preamp tail diode (10 uA), a ten-times replica of the vbp diode switched in for the whole wake count, kick-cancelling dummies, power-down switches |
 | dac | `spice/dac.spice` | Half-LSB unit sources (0.15/5 um), bits 0 to 6 as separate units, bits 7 to 11 and the 205-LSB pedestal as unit-wide fingers, cascodes, steering pairs in their own wells, RL of 2.5 kohm |
 | sampler | `spice/sampler.spice` | Bootstrapped track switch, bootstrapped calibration switch from VDAC, Cs of 2 pF |
-| preamp | `spice/preamp.spice` | PMOS pair with rppd loads and NMOS bleed sinks, tail switched off and common-source node clamped while sampling, kick cancellation |
-| latch | `spice/latch.spice` | PMOS-input StrongARM with integrating MIM capacitors, output buffers, NOR hold pair |
-| top | `spice/tidycal_sar.spice` | The blocks, the stdcell drivers of the DAC switches and controls, the clock buffer, the latch clock gate and estimated wire loads |
-| logic | `rtl/tidycal_logic.sv`, `rtl/tidycal_pkg.sv` | Sequencer with guarded trials, calibration engine, correction, register port |
+| preamp | `spice/preamp.spice` | PMOS pair near weak inversion (120 uA tail at tt) with 12 kohm rppd loads, NMOS bleed sinks taking about 60% of the pair current, MOS load capacitors, tail switched off and common-source node clamped while sampling, kick cancellation |
+| latch | `spice/latch.spice` | PMOS-input StrongARM with integrating MIM capacitors (about 210 uV of noise at its own input at ff_hot), output buffers, NOR hold pair |
+| top | `spice/tidycal_sar.spice` | The blocks, the stdcell drivers of the DAC switches and controls, the clock buffer, the latch clock gate and estimated wire loads between blocks |
+| DAC layout | `layout/dac_layout.py` | Draws the DAC from the kit's Magic generators (3002 unit fingers in a 16 by 188 grid with a dummy ring, bits 7 to 11 and the pedestal in four quadrants about the centre, bits 0 to 6 at the centre), writes its GDS and the merged capacitance-only extraction that the sign-off simulates |
+| logic | `rtl/tidycal_logic.sv`, `rtl/tidycal_pkg.sv`, `rtl/tidycal_clock_gate.sv` | Sequencer with guarded trials, calibration engine, correction, register port, with the register file and calibration registers behind sg13g2_lgcp_1 clock gates |
 
 The designed weights of bits 0 to 6 are whole numbers of half-LSB units (1, 1.5, 3, 5.5, 10, 18 and 32 LSB), and the correction uses exactly these values. Bits 7 to 11 (nominally 56.5, 101, 179.5, 319.5 and 568.5 LSB) are measured.
 
@@ -59,7 +60,7 @@ The designed weights of bits 0 to 6 are whole numbers of half-LSB units (1, 1.5,
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V for analog and logic |
 | VIN | in | 0.1 to 0.4 V from a source of 1 kohm or less |
-| IBIAS | in | 10 uA sunk into the converter, derived by the PMIC from a reference voltage through an rppd resistor |
+| IBIAS | in | 10 uA sunk into the converter, with 0.3 to 0.8 V of compliance at the pin. The PMIC forces its reference voltage across an on-die rppd of RL's width (100 kohm) and delivers that resistor's current from a high-impedance output, so the DAC's full scale tracks RL against that resistor. The current keeps flowing into the reference in power-down. |
 | CLK | in | 28 MHz, 14 cycles a conversion (2 to sample, 12 to decide) |
 | RST_N | in | Asynchronous reset. Its release starts the power-on calibration unless CAL is high. |
 | PD | in | Power-down. Bias, preamp and DAC currents stop. Weights and offset are kept. |
@@ -74,8 +75,8 @@ The designed weights of bits 0 to 6 are whole numbers of half-LSB units (1, 1.5,
 
 | Address | Name | Bits | Reset | Function |
 |---|---|---|---|---|
-| 0 | CONTROL | [1:0] mode, [7:4] first bit k, [11:8] log2 N | mode 0, k 7, log2 N 5 | Calibration mode: 0 full, 1 offset only, 2 weights from bit k up with the lower ones as written. N is the averaging count, 4 to 256. |
-| 1 | WAKE | [7:0] | 14 | Cycles from PD release to the first sample, at least 8. The vbp boost runs for the first 6. |
+| 0 | CONTROL | [1:0] mode, [7:4] first bit k, [11:8] log2 N | mode 0, k 7, log2 N 5 | Calibration mode: 0 full, 1 offset only, 2 weights from bit k up with the lower ones as written. N is the averaging count, 1 to 256. Counts under 32 serve short transistor runs. |
+| 1 | WAKE | [7:0] | 14 | Cycles from PD release to the first sample, at least 8. The vbp replica and the filter bypass stay on for all of them. |
 | 2 | OFFSET | [15:0] signed | 0 | Comparator offset in LSB/16 |
 | 3 to 7 | W7 to W11 | [14:0] | designed weights | Weights of bits 7 to 11 in LSB/16 |
 | 8 | STATUS | [0] READY, [1] CAL, [2] powered down, [3] calibration pending | | Read only |
@@ -88,45 +89,51 @@ A full calibration takes 158 N cycles (181 us at N = 32). PD during a calibratio
 spice/      one hand-written subcircuit a block, and the top
 rtl/        the logic, and the d_cosim wrapper for ngspice
 benches/    ngspice decks and the whole-converter command benches
+layout/     the DAC's layout script and the script of its picture
 tidycal/    measurement code and the whole-converter deck writer
 tests/      pytest tests of the measurement code, and planted faults
-flow/       synthesis and OpenSTA power scripts of the logic
-signoff/    the sign-off configuration, the locked rows and the pending list
+flow/       synthesis, the logic's gate-level activity run and OpenSTA power scripts
+signoff/    the sign-off configurations, the locked rows and the pending list
 doc/        design review and design failure notes
 ```
 
 ## Commands
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 (its `vlnggen` script and Verilator build the logic for d_cosim), Yosys with read_slang, OpenSTA (`sta`), and the IHP SG13G2 PDK under `PDK_ROOT`. Python needs numpy, scipy and pytest (`requirements.txt`).
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 (its `vlnggen` script and Verilator build the logic for d_cosim), Yosys with read_slang, OpenSTA (`sta`), Icarus Verilog, Magic, and the IHP SG13G2 PDK under `PDK_ROOT`. Python needs numpy, scipy, pytest and klayout (`requirements.txt`).
 
 ```
-make demo     # power-on calibration at N = 4 and six DC inputs at typical, printing the codes
-make test     # pytest, then signoff run on every configuration in signoff/
+make            # the logic for d_cosim, its synthesis, and the drawn DAC with its extraction
+make demo       # power-on calibration at N = 1 and six DC inputs at typical, printing the codes
+make test       # pytest, then signoff run on every configuration in signoff/
+make crossings  # each block's shortest benches at the crossings of the specification's ranges (outside CI)
+make plots      # the picture of the drawn DAC in doc/
 ```
 
-`make test` ends with signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `.ci/run` prints.
+`make test` runs `signoff/dac.toml` (the drawn DAC alone: DRC, LVS, extraction and its settling row) and `signoff/tidycal_sar.toml` (every row of the specification and the project's own rows) and ends with signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `.ci/run` prints.
 
 ## Benches
 
-Benches are plain ngspice decks, or Python command benches that write decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and run ngspice themselves. The whole-converter benches cosimulate the logic (Verilator through d_cosim) with every analog block as transistors, the kit's stdcells as drivers, a 1 kohm input source, a clock through a stdcell buffer and IBIAS from a 1.0 V reference through a kit rppd. Each starts with CAL held through reset and writes its registers first.
+Benches are plain ngspice decks, or Python command benches that write decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and run ngspice themselves. The whole-converter benches cosimulate the logic (Verilator through d_cosim) with every analog block as transistors, the DAC as its extraction, the kit's stdcells as drivers, a 1 kohm input source, a clock through a stdcell buffer and IBIAS as the PMIC delivers it (`benches/fixtures.spice`: 1.0 V across a kit rppd, its current copied into the pin, 2 pF of line). Each starts with CAL held through reset and writes its registers first. A PWL source on a node of its own puts a breakpoint every 80 ps from 0.3 to 6 ns after each falling clock edge, so no time step spans the start of the latch's regeneration (`doc/failures/converter_timestep.rst`).
 
 | Bench | Rows | What it runs |
 |---|---|---|
-| dac_weights | redundancy | DAC and bias operating points, each bit alone, weights scaled to 1295.7 LSB |
-| dac_settle | settle | Bit 11 stepped through stdcell drivers into the 0.5 pF node budget, both edges |
-| comparator | offset | Preamp and latch with the input held on 2 pF through the preamp's turn-on, bisection at 0.1, 0.25 and 0.4 V |
-| comparator_noise | noise | .noise of the preamp and the latch pair, input-referred (an estimate) |
-| convert | dc_error, model_agreement | DAC weights from operating points, offset-only calibration at N = 4, six DC inputs |
-| calibrate | function_tt | Full power-on calibration at N = 4, then six DC inputs through the engine's own correction |
+| dac_weights | redundancy, full_scale | DAC and bias operating points, each bit alone, weights scaled to 1295.7 LSB, full scale against its typical value |
+| dac_settle | settle | Bit 11 stepped through stdcell drivers into the 0.5 pF node budget, both edges, in both configurations |
+| comparator | offset | Bias, sampler, DAC with RL, preamp and latch, the input held on Cs through the preamp's turn-on, bisection at 0.1, 0.25 and 0.4 V |
+| comparator_noise | noise | .noise of the preamp and the latch pair with the real bias, Cs and RL, input-referred, worst of 0.1, 0.25 and 0.4 V (an estimate) |
+| preamp_op | preamp_gain, preamp_margin | Preamp gain, bandwidth and every device's margin to saturation at six inputs from 0.06 to 0.44 V |
+| dac_noise | dac_noise | .noise of bias, DAC and RL from 1 kHz to 50 MHz at VDAC 0.25 and 0.38 V (an estimate) |
+| convert | dc_error, model_agreement | DAC weights from operating points, offset-only calibration at N = 1, one settled conversion for each of six DC inputs |
+| calibrate | function_tt | Full power-on calibration at N = 1, then six DC inputs through the engine's own correction |
 | top_weight | top_weight | Bits 7 to 10 written from the DAC block's weights, the engine measures bit 11 at N = 4 |
-| wake | wake | 56 cycles of power-down, then the first code within 1 LSB of the four after it |
-| power | power | Supply current over six conversions, plus OpenSTA power of the synthesised logic |
+| wake | wake | Four conversions of 0.2766 V, 30 cycles of power-down, then the first code within 1 LSB of the mean of the four |
+| power | power | Supply current over six conversions, plus OpenSTA power of the synthesised logic with the activity of a gate-level Icarus run of 100 conversions |
 | powerdown | pd_current | Supply current in power-down with the clock stopped, plus the logic's Liberty leakage |
-| dac_op, dac_noise, bias_wake | none | Review findings R9, R5 and R6: saturation margins, DAC-node noise, vbp settling after a wake |
+| dac_op, bias_wake | none | DAC at VDAC 0.44 V with all bits on and off (R9, F6), full-scale settling and power-down current of the bias (R6) |
 | sampler_track, sampler_linearity, sampler_stress | none | Tracking error, held sample against a line over 30 inputs with the preamp as load (R3), device stress at ff_hot |
-| preamp_op, latch_hold, trial_settle | none | Preamp gain and margins (R4), held decision through reset (R10), bit-10 trial against its guard (R7) |
+| latch_hold, trial_settle | none | Held decision through reset (R10), trials of bits 3, 4, 5 and 10 against their guards (R7, V6) |
 
-`signoff sim signoff/tidycal_sar.toml BENCH --corner tt` runs one bench at one corner. `dac_op` and `preamp_op` read device parameters and need `--schematic`.
+`signoff sim signoff/tidycal_sar.toml BENCH --corner tt` runs one bench at one corner. `dac_op` reads device parameters and needs `--schematic`.
 
 ## Simulation time
 
