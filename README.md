@@ -141,11 +141,12 @@ A whole-converter transient with the logic cosimulated takes 4.0 to 4.6 CPU seco
 
 ## Limitations
 
-- The bias current comes from a 1.0 V reference through a resistor into an NMOS diode, and that diode's voltage moves from 0.35 to 0.53 V over the corners. Full scale then moves by about 15%, and at ss_cold the DAC reaches only 0.36 V (dac_weights over 20 seeds at each corner, schematic). The dc_error row is pending for this reason.
-- The DAC node's noise is about twice its 90 uV budget (132 to 138 uV near 0.25 V in a 50 MHz band, dac_noise at every corner, schematic), most of it from the NMOS reference chain that the 10 uA to 176 uA mirror ratio amplifies. The comparator's noise (118 uV at tt) is over its 100 uV limit too. SNDR is not yet known because the model is not built.
-- The converting power is 732 uW at tt against 600 uW. The logic's 236 flops are clocked on every cycle and take 348 uW (OpenSTA at 28 MHz). The engine's calibration registers need a gated clock.
-- Whole-converter transients stop now and then with 'timestep too small' about 1.5 ns after a falling clock edge, where the latch starts to regenerate. The cause is not found yet (`doc/failures/converter_timestep.rst`).
+- The DAC node's noise is 115 to 139 uV at VDAC 0.38 V against its 90 uV budget (dac_noise at every corner, schematic). The DAC's own sources and RL give about 95 uV of it. A 200 kohm vbp filter would cut the reference chain's part, but the array's gate leakage across it and its 8 us time constant moved the first codes after a wake by 4 to 7 LSB and the codes of the first microseconds after reset by several LSB, so the filter is about 2 kohm (`doc/failures/bias_wake_filter_step.rst`).
+- The converting power is 618 uW at tt against 600 uW: 437 uW in the transistors and 181 uW in the logic, 119 uW of which is the 60 flip-flops on the free clock.
+- The comparator's noise meets its 100 uV row with 93 uV at ff_hot and 0.1 V, above the 80 uV design target.
+- At the crossings ff_hot_low and ff_hot_slow_passives the preamp's gain at 0.06 V falls to 4.92 to 4.95, and at ss_cold_fast_passives the DAC's highest X node reaches 0.589 V (`doc/crossings.rst`).
+- VDAC's own capacitance in the drawn DAC is 66 to 130 fF from 0.06 to 0.38 V but 356 fF at 0.44 V, where the on switches are in triode and their X nodes appear on VDAC (a 1 MHz AC run at tt on the extraction). The settle row steps to 0.227 V and is met.
+- The bias's two 20 pF MIM capacitors (pin to reference gate, and vbp) take about as much area as the DAC array.
 - The whole-converter runs use ngspice's default relative tolerance (1e-3) where the block benches use 1e-4, and add rshunt of 1e12 ohm. Both are set in `tidycal/converter.py`.
 - The sampler's boost trim is a thick-oxide MOS capacitor (sg13_hv_nmos), because an lv device leaked 6 nA of gate current at 125 C. Every other device is sg13_lv.
-- The comparator bench holds the input on a 2 pF MIM capacitor behind a plain NMOS switch and takes vbt from a bench diode, in place of the sampler and bias blocks.
-- Logic outputs reach ngspice through a 31-bit vector because ngspice's Verilator shim reads bits past 31 wrongly, so REG_RDATA is not brought out in the cosimulation.
+- Logic outputs reach ngspice through a 20-bit vector because ngspice's Verilator shim reads bits past 31 wrongly, so REG_RDATA and DOUT are not brought out in the cosimulation. The codes reach the benches through the wrapper's log.
