@@ -114,24 +114,27 @@ stands in ``signoff/pending``.
      - IBIAS is VREF/R delivered from a high-impedance output, and every bench models it so. The NMOS
        reference has 4 um channels, and every bottom device sits near 0.24 V under a low-voltage cascode
        with one shared gate.
-     - Row ``full_scale`` (``dac_weights``, within 1% of typical at every corner). Row ``dc_error``.
+     - Row ``full_scale`` (``dac_weights``, within 1% of typical at every corner): 0.09 to 0.62%. Row
+       ``dc_error``: 0.51 to 0.86 LSB on the extracted DAC.
    * - F2
      - The DAC node's noise was twice its 90 uV budget, most of it 1/f noise of the reference chain.
      - blocking
      - Sixteen times the reference's gate area, a 200 kohm rhigh filter on vbp bypassed for the whole
        wake count, and 20 pF on the array's side of it.
-     - Row ``dac_noise`` at VDAC 0.25 and 0.38 V at every corner. The DAC's own sources and RL give
-       about 95 uV before any bias noise, so the row is not met (``signoff/pending``).
+     - Row ``dac_noise`` at VDAC 0.25 and 0.38 V at every corner: 129 to 139 uV, not met and pending.
+       The DAC's own sources and RL give about 95 uV before any bias noise, and the 200 kohm filter was
+       cut to about 2 kohm because its tail broke the wake and conversion rows.
    * - F3
      - The comparator's noise is worst at the ends of the range, which the bench never ran.
      - blocking
      - The preamp is sized at ff_hot and 0.1 V. The row takes the worst of 0.1, 0.25 and 0.4 V.
-     - Row ``noise`` (``comparator_noise`` at three inputs).
+     - Row ``noise`` (``comparator_noise`` at three inputs): 52 to 93 uV.
    * - F4
      - The preamp's gain fell to 3.9 at 0.06 V at ff_hot, and devices left saturation at 0.44 V.
      - major
      - Loads and bleed resized, worst gain and margin taken over 0.06 to 0.44 V.
-     - Rows ``preamp_gain`` and ``preamp_margin`` (``preamp_op`` at six inputs).
+     - Rows ``preamp_gain`` and ``preamp_margin`` (``preamp_op`` at six inputs): least gain 5.09 and least
+       margin 11.3 mV, both at ff_hot. Two crossings miss (``doc/crossings.rst``).
    * - F5
      - The comparator benches used an ideal bias, a plain switch and an ideal reference input.
      - major
@@ -152,10 +155,11 @@ stands in ``signoff/pending``.
    * - F8
      - Whole-converter transients stopped on 'timestep too small', and CI ran 85 minutes.
      - blocking
-     - Breakpoints every 80 ps from 0.3 to 6 ns after each falling clock edge, a 50 ps step cap in the
-       comparator bench, calibration at N = 1 in the calibrate bench, and one settled conversion for
+     - Breakpoints every 80 ps from 0.3 to 6 ns after each falling clock edge, breakpoints every 50 ps
+       after the latch edge in the comparator bench, calibration at N = 1 in the calibrate bench, and one settled conversion for
        each DC input.
-     - Every whole-converter bench at every corner in the clean-clone run. CI wall time in the README.
+     - Every whole-converter bench ran through at every corner in the clean-clone run of 5b72be0, which
+       took 61 minutes. Times are in the README.
    * - V1
      - Three times the preamp current cannot bring 190 uV at ff_hot and 0.1 V under 100 uV.
      - blocking
@@ -182,7 +186,7 @@ stands in ``signoff/pending``.
      - major
      - The first code after the wake is compared with the mean of four conversions of the same input
        made before PD.
-     - Row ``wake``.
+     - Row ``wake``: 1.08 us at tt, ss_cold and ff_hot, 1.58 us at ss_hot (pending).
    * - V6
      - The low bits outrun their guards with a slow preamp.
      - minor

@@ -27,5 +27,5 @@ breakpoint, so no step crosses the window in which the latch starts to regenerat
 2 ns past the 4 ns in which regeneration was seen to start, for decisions on tiny inputs. The convert
 bench at ss_cold, which had stopped at 3.06 us, ran through with it, and whole-converter runs took 3.7
 to 4.0 CPU seconds a clock cycle with the window against 3.9 to 4.1 before (convert and calibrate at
-tt and convert at ss_cold, with up to six runs sharing eight cores). The comparator bench caps the
-step at 50 ps instead, because its one decision is short.
+tt and convert at ss_cold, with up to six runs sharing eight cores). The comparator bench puts its
+breakpoints every 50 ps from its latch edge to the end of its short run.

@@ -8,24 +8,28 @@ Every analog block has been sized over the four locked corners, and the DAC is d
 
 ## Results
 
-Figures come from `signoff run` in a clean clone of commit ef42e86 (the tree of this first cut, before its pending list and documents were completed), unless a row says otherwise. Every analog block is simulated from its schematic with estimated wire loads; the DAC is not drawn yet, so no figure is from an extracted layout. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
+Figures come from `bash .ci/run` in a clean clone of commit 5b72be0 with an empty HOME (the circuits, benches and logic of this commit; later commits change the pending list, documents and the dac_weight_slip fault). Every block except the DAC is simulated from its schematic with estimated wire loads between blocks. The DAC is drawn, and every bench that holds it simulates its extraction (capacitance only, fingers merged per schematic device), except where a row says schematic. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, level |
 |---|---|---|---|---|---|---|
-| dc_error | at most 2 LSB | 0.73 | stopped (timestep) | 66.9 | 5.0 | convert, schematic |
-| function_tt | at most 2 LSB | 1.43 | | | | calibrate, schematic (see below) |
-| top_weight | within 1 LSB | 0.14 | | | | top_weight, schematic |
-| wake | at most 1.5 us | 1.08 | 1.08 | 1.08 | 1.08 | wake, schematic |
-| redundancy | below 1 LSB | 0.600 | 0.624 | 0.622 | 0.586 | dac_weights, 20 seeds, schematic |
-| settle | at most 15 ns | 9.97 | 11.44 | 11.98 | 9.35 | dac_settle, schematic (not yet extracted) |
-| offset | at most 15 mV | 4.84 | 5.72 | 5.28 | 7.78 (19 seeds, seed 5 stopped) | comparator, 20 seeds, schematic |
-| noise | at most 100 uV | 118.4 | 90.7 | 138.2 | 166.7 | comparator_noise, estimate from .noise |
-| power | at most 600 uW | 732 | | | | power, schematic plus OpenSTA (see below) |
-| pd_current (stretch) | at most 1 uA at 125 C | 1.98 | | | | powerdown, schematic plus Liberty leakage |
+| function_tt | at most 2 LSB | 0.71 | | | | calibrate, extracted DAC |
+| dc_error | at most 2 LSB | 0.86 | 0.63 | 0.51 | 0.77 | convert, extracted DAC |
+| top_weight | within 1 LSB | 0.14 | | | | top_weight, extracted DAC |
+| wake | at most 1.5 us | 1.08 | 1.08 | **1.58** | 1.08 | wake, extracted DAC |
+| power | at most 600 uW | **618** | | | | power, extracted DAC plus OpenSTA |
+| offset | at most 15 mV | 8.33 | 7.83 | 6.47 | 11.27 | comparator, 20 seeds, schematic |
+| redundancy | below 1 LSB | 0.689 | 0.711 | 0.732 | 0.671 | dac_weights, 20 seeds, extracted DAC |
+| settle | at most 15 ns | 10.34 | 12.21 | 12.64 | 8.92 | dac_settle, extracted DAC, in both configurations |
+| noise | at most 100 uV | 65.9 | 51.8 | 83.6 | 92.9 | comparator_noise, worst of 0.1, 0.25 and 0.4 V, estimate from .noise |
+| pd_current (stretch) | at most 1 uA at 125 C | 2.11 | 1.90 | 1.90 | 3.67 | powerdown at 125 C, extracted DAC plus Liberty leakage |
+| full_scale (own) | within 1% of tt | 0.09 | 0.41 | 0.62 | 0.22 | dac_weights, extracted DAC |
+| dac_noise (own) | at most 90 uV | **132.1** | **132.4** | **139.2** | **129.4** | dac_noise, worst of VDAC 0.25 and 0.38 V, estimate from .noise |
+| preamp_gain (own) | at least 5 | 6.94 | 8.36 | 5.88 | 5.09 | preamp_op, 0.06 to 0.44 V, schematic |
+| preamp_margin (own) | at least 0 mV | 94.1 | 15.4 | 59.1 | 11.3 | preamp_op, 0.06 to 0.44 V, schematic |
 | sndr, weight_recovery, model_agreement | | not built | | | | the real-number model |
 | logic_bench, reset_unknown, slack, route_violations | | not built | | | | logic bench and OpenROAD flow |
 
-The power figure (329 uW in the transistors, 403 uW in the logic) and the power-down figure come from `signoff sim` runs at tt on the same circuit before the 2 pF line capacitance was added to the bench's IBIAS source. In the clean-clone run the power bench stopped with 'timestep too small' at 3.95 us. The ss_cold convert run stopped the same way at 3.06 us (see Limitations). The function_tt figure comes from the same clean-clone run. Its calibrate bench script stopped on a count of DVALID strobes, one more than the logged codes because the last strobe fell in the final cycle, so the codes of that run were read again with the corrected script now in `tidycal/bench.py`. The engine measured w7 to w11 as 57.13, 102.13, 180.38, 322.13 and 571.75 LSB and an offset of 2.5 LSB, and the six DC inputs gave 51.5, 240.25, 424.25, 608.75, 793.5 and 983.5 LSB. Every row that is not met stands in `signoff/pending` with its reason.
+Bold figures miss their limit and stand in `signoff/pending` with their reasons. The drawn DAC's own configuration (`signoff/dac.toml`) ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, the project's extraction accepted (187 devices, 4627 of Magic's 4636 fF), settle met at every corner, and the fault dac_layout_via caught by LVS. The power splits into 437 uW in the transistors and 181 uW in the logic. The power-down figure is 0.20 to 2.28 uA in the transistors and 1.39 to 1.70 uA of Liberty leakage in the logic. In the calibrate run the engine measured w7 to w11 as 56.5, 101, 179.5, 319.5 and 568.5 LSB at N = 1 (half-LSB steps) and an offset of -8.5 LSB.
 
 ## Block diagram
 
@@ -137,7 +141,7 @@ Benches are plain ngspice decks, or Python command benches that write decks arou
 
 ## Simulation time
 
-A whole-converter transient with the logic cosimulated takes 4.0 to 4.6 CPU seconds per clock cycle (35.7 ns) at reltol 1e-3 with eight runs sharing the machine's eight cores (convert, wake and top_weight in the clean-clone run: 364 cycles of convert at tt took 1638 s). A run at reltol 1e-4 with one other run on the machine took 5.9 s per cycle. The calibrate bench runs about 870 cycles (reset and register writes, a full calibration at N = 4 of 632 cycles, six DC inputs), so its time-out is set to 120 minutes. The comparator bench takes about 40 s a seed. The clean-clone run of ef42e86 started the calibrate bench about 39 minutes in, because signoff queues benches in the order of the rows, and the calibrate bench is its longest single run. Its calibrate bench took about 50 minutes by itself, and the whole `.ci/run` took 83.5 minutes on 8 cores (310 CPU minutes), far over the 30-minute aim.
+The clean-clone run above took 61 minutes of wall time on 8 cores and 432 CPU minutes. Its longest single run was the calibrate bench (293 cycles, 30 minutes), which signoff starts first because function_tt is the first row. The other whole-converter runs took 18 to 20 minutes (convert, 159 cycles), 28 minutes (top_weight, 260 cycles), 16 to 23 minutes (wake, 203 cycles) and 12 minutes (power, 139 cycles), so a cycle cost 6 to 7.5 wall seconds with eight runs sharing the machine. With few other runs on the machine a whole-converter run took 3.7 to 4.0 CPU seconds a cycle with the breakpoint window (convert at tt and ss_cold, calibrate at tt), against 3.9 to 4.1 before it. The comparator bench takes 1.5 to 2 minutes a seed (18 short transients for three bisections), so its 80 runs are the largest block of CPU time after the whole-converter runs.
 
 ## Limitations
 
