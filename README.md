@@ -145,7 +145,7 @@ The clean-clone run above took 61 minutes of wall time on 8 cores and 432 CPU mi
 
 ## Limitations
 
-- The DAC node's noise is 115 to 139 uV at VDAC 0.38 V against its 90 uV budget (dac_noise at every corner, schematic). The DAC's own sources and RL give about 95 uV of it. A 200 kohm vbp filter would cut the reference chain's part, but the array's gate leakage across it and its 8 us time constant moved the first codes after a wake by 4 to 7 LSB and the codes of the first microseconds after reset by several LSB, so the filter is about 2 kohm (`doc/failures/bias_wake_filter_step.rst`).
+- The DAC node's noise is 129 to 139 uV against its 90 uV budget (dac_noise, worst of VDAC 0.25 and 0.38 V at each corner, extracted DAC). The DAC's own sources and RL give about 95 uV of it. A 200 kohm vbp filter would cut the reference chain's part, but the array's gate leakage across it and its 8 us time constant moved the first codes after a wake by 4 to 7 LSB and the codes of the first microseconds after reset by several LSB, so the filter is about 2 kohm (`doc/failures/bias_wake_filter_step.rst`).
 - The converting power is 618 uW at tt against 600 uW: 437 uW in the transistors and 181 uW in the logic, 119 uW of which is the 60 flip-flops on the free clock.
 - The comparator's noise meets its 100 uV row with 93 uV at ff_hot and 0.1 V, above the 80 uV design target.
 - At the crossings ff_hot_low and ff_hot_slow_passives the preamp's gain at 0.06 V falls to 4.92 to 4.95, and at ss_cold_fast_passives the DAC's highest X node reaches 0.589 V (`doc/crossings.rst`).
