@@ -214,6 +214,21 @@ def device_top(info):
     return max(info["bbox"][3], narrow_gate(info)[0][3] + 0.3)
 
 
+def strap_pads(tcl, columns, ox, oy, strap_y, bar_y):
+    """Odd pads up to a via on a strap at strap_y, even pads down to bar_y; the pads' centres."""
+    odd, even = [], []
+    for i, box in enumerate(columns):
+        bx0, bx1 = ox + box[0], ox + box[2]
+        if i % 2:
+            tcl.paint("m1", bx0, strap_y - 0.15, bx1, oy + box[3])
+            tcl.via("via1", (bx0 + bx1) / 2, strap_y)
+            odd.append(ox + (box[0] + box[2]) / 2)
+        else:
+            tcl.paint("m1", bx0, bar_y - 0.1, bx1, oy + box[3])
+            even.append((bx0 + bx1) / 2)
+    return odd, even
+
+
 def draw_gate(tcl, info, ox, oy):
     if "G" not in info["labels"]:
         for layer, (x0, y0, x1, y1) in narrow_gate(info)[1]:
@@ -437,15 +452,7 @@ def draw(devices):
         active_bottom = min(box[1] for box in casc["active"]) + oy
         source_y, drain_y = active_bottom - 0.42, active_bottom - 0.92
         # odd pads to the source bus, even pads to x
-        for i, box in enumerate(columns):
-            bx0, bx1 = ox + box[0], ox + box[2]
-            if i % 2:
-                tcl.paint("m1", bx0, source_y - 0.15, bx1, oy + box[3])
-                tcl.via("via1", (bx0 + bx1) / 2, source_y)
-            else:
-                tcl.paint("m1", bx0, drain_y - 0.1, bx1, oy + box[3])
-        odd = [ox + (b[0] + b[2]) / 2 for i, b in enumerate(columns) if i % 2]
-        even = [ox + (b[0] + b[2]) / 2 for i, b in enumerate(columns) if i % 2 == 0]
+        odd, even = strap_pads(tcl, columns, ox, oy, source_y, drain_y)
         tcl.paint("m2", min(odd) - 0.4, source_y - 0.1, max(odd) + 0.4, source_y + 0.1)
         riser = odd[0]
         tcl.paint("m3", riser - 0.2, source_y - 0.2, riser + 0.2, source_y + 0.2)
@@ -483,15 +490,8 @@ def draw(devices):
         for side, ox in halves:
             tcl.place(switch["cell"], ox + sx0, oy + sy0)
             draw_gate(tcl, switch, ox, oy)
-            for i, box in enumerate(columns):
-                bx0, bx1 = ox + box[0], ox + box[2]
-                if i % 2:
-                    tcl.paint("m1", bx0, strap_y - 0.15, bx1, oy + box[3])
-                    tcl.via("via1", (bx0 + bx1) / 2, strap_y)
-                else:
-                    tcl.paint("m1", bx0, bar_y - 0.1, bx1, oy + box[3])
-                    even_all.append((bx0 + bx1) / 2)
-            odd = [ox + (b[0] + b[2]) / 2 for i, b in enumerate(columns) if i % 2]
+            odd, even = strap_pads(tcl, columns, ox, oy, strap_y, bar_y)
+            even_all += even
             tcl.paint("m2", min(odd) - 0.4, strap_y - 0.1, max(odd) + 0.4, strap_y + 0.1)
             stub = odd[-1]
             stubs.append(stub)
