@@ -5,7 +5,7 @@ RTL := rtl/tidycal_pkg.sv rtl/tidycal_clock_gate.sv rtl/tidycal_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl synth layout flow plots demo demo-transistors test pytest signoff crossings clean
+.PHONY: all rtl synth layout flow plots demo demo-transistors test pytest signoff crossings model-runs clean
 
 all: rtl synth layout flow
 
@@ -66,6 +66,18 @@ crossings: all
 	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 4 -I{} sh -c \
 	  'signoff sim signoff/crossings/crossings.toml {} --schematic > build/crossings/{}.log 2>&1; echo "{} exit $$?"'
 	grep -h " = \|error\|fail" build/crossings/*.log | sort | uniq > build/crossings/summary.txt
+
+# design runs of the model outside CI, at the four corners, tt at 125 C and two mismatch samples at both
+# ends of the temperature range: weights captured at one temperature and used at another, and the noise
+# budget term by term at the worst corner, about 12 minutes on two cores
+MODEL_RUNS := 'ss_cold_samples --corner ss_cold --samples 2' 'ss_hot_samples --corner ss_hot --samples 2' \
+  'ss_cold --corner ss_cold --samples 0' 'ss_hot --corner ss_hot --samples 0' 'tt --corner tt --samples 0' \
+  'tt_125 --corner tt --at temp=125 --samples 0' 'ff_hot --corner ff_hot --samples 0'
+model-runs: layout
+	rm -rf build/model_runs && mkdir -p build/model_runs
+	printf '%s\n' $(MODEL_RUNS) | xargs -P 2 -L 1 sh -c \
+	  'signoff sim signoff/tidycal_sar.toml model -j 1 --out build/model_runs/$$0 "$$@" > build/model_runs/$$0.log 2>&1; echo "$$0 exit $$?"'
+	set -o pipefail; python3 model/design_runs.py build/model_runs | tee build/model_runs/design_runs.txt
 
 pytest:
 	python3 -m pytest -q tests

@@ -18,16 +18,18 @@ def body():
     codes = bench.window_codes(bench.timed_codes(result, folder), windows)
     inputs = [volts for _, _, volts in windows]
 
-    # the noiseless model with the same weights and the captured offset
+    # the noiseless model with the same weights and the comparator's offsets from its block run
     registers = converter.weight_writes(weights)
     registers.append((converter.ADDR_CONTROL, converter.control_word(converter.MODE_OFFSET, COUNT_LOG2)))
-    model_codes, _ = model.dc_codes(folder, root, pedestal / converter.LSB,
-                                    weights / converter.FULL_SCALE_LSB * full_scale,
-                                    result.calibration[-1]["offset"] / converter.WEIGHT_SCALE, registers, inputs)
+    offsets = model.comparator_offsets(folder, root, vdd)
+    model_codes, model_calibration = model.dc_codes(folder, root, pedestal / converter.LSB,
+                                                    weights / converter.FULL_SCALE_LSB * full_scale, offsets,
+                                                    registers, inputs)
 
     values = {"dc_error_lsb": measure.endpoint_error(inputs, codes),
               "model_difference_lsb": model.largest_difference(model_codes, codes),
               "offset_lsb": result.calibration[-1]["offset"] / converter.WEIGHT_SCALE,
+              "model_offset_lsb": model_calibration["offset"] / converter.WEIGHT_SCALE,
               "pedestal_v": pedestal, "dac_full_scale_lsb": full_scale}
     values |= {f"code{index}": code for index, code in enumerate(codes)}
     values |= {f"model_code{index}": code for index, code in enumerate(model_codes)}

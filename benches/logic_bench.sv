@@ -6,7 +6,8 @@ module logic_bench;
     localparam real LSB        = 0.3 / 1024;
     localparam real FULL_SCALE = 1295.7;
     localparam int  COUNT      = 32;
-    localparam int  CAL_CYCLES = 158 * COUNT;
+    // the first weight sample after the offset capture takes a third sampling cycle
+    localparam int  CAL_CYCLES = 158 * COUNT + 1;
 
     // the engine's state encoding, which is local to tidycal_logic
     localparam int STATE_OFFSET = 3;

@@ -34,7 +34,7 @@ real-number model (``model/tidycal_model.sv``) and the sign-off configuration of
    * - Bias
      - 10 uA into IBIAS, 0.3 to 0.8 V of compliance
    * - Calibration
-     - offset and weights of bits 7 to 11 at power-on, 158 N cycles (181 us at N = 32)
+     - offset and weights of bits 7 to 11 at power-on, 158 N + 1 cycles (181 us at N = 32)
    * - Wake from power-down
      - 17-cycle wake count from the release, then one conversion: 1.08 us at tt, ss_cold and ff_hot
    * - SNDR, -1 dBFS near Nyquist
@@ -176,8 +176,12 @@ The calibration switch samples the DAC's own output, so the input pin is not inv
 captures the comparator offset by converting a known DAC code, then measures bits 7 to 11 in turn. Each
 of N measurements converts one held sample twice, with bit k forced on and forced off, and the weight is
 the mean difference of the two results computed with the lower weights. The order of the two residues
-alternates from one measurement to the next so that hold droop cancels. The offset capture is repeated
-with the measured weights, and READY rises.
+alternates from one measurement to the next so that hold droop cancels. The held sample sits half the
+bit's redundancy above the forced bits, and its lower bits step over 7.9 LSB in eight steps from one
+measurement to the next, so the residues are resolved with different lower bits and their mismatch
+against the designed values averages out. The first weight sample after the offset capture tracks for
+three cycles, because its code is registered from the offset as it stood a cycle earlier. The offset
+capture is repeated with the measured weights, and READY rises.
 
 PD during a calibration aborts it and keeps READY low. After the wake the calibration starts again with
 cleared accumulators. A fall of CAL during a conversion abandons that conversion without DVALID and

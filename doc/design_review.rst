@@ -21,9 +21,10 @@ stands in ``signoff/pending``.
      - Each weight is decoded with weights already measured, so bit 11 carries about eight times the error
        of bit 7. A noiseless run at N = 4 repeats one quantisation error four times.
      - blocking
-     - Weights are compared after scaling both sets to 1295.7 LSB. L steps by a quarter LSB between
-       repeats. The top-weight run writes bits 7 to 10 from the DAC block's simulation and lets the
-       engine measure bit 11 alone.
+     - Weights are compared after scaling both sets to 1295.7 LSB. L steps over 7.9 LSB in eight steps
+       between repeats (quarter-LSB steps in the first cut left the mismatch of bits 0 to 6 as a fixed
+       error, ``calibration_lower_bit_mismatch.rst``). The top-weight run writes bits 7 to 10 from the
+       DAC block's simulation and lets the engine measure bit 11 alone.
      - ``top_weight`` at tt. Row ``weight_recovery`` on the model (model bench, N = 32, 10 samples a corner),
        missed at one ss_cold sample (pending).
    * - R2

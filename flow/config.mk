@@ -25,10 +25,12 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Liberty's fanout limit of 8 holds for the clock tree too. The tree builder's own pick, sg13g2_buf_16,
-# took 113 uW in the tree at typical against 47 uW with sg13g2_buf_4.
+# took 113 uW in the tree at typical against 47 uW with sg13g2_buf_4, and sg13g2_buf_2 takes less again.
+# The delay buffers that balance the free clock against the gated ones must stay, because dac_b would
+# otherwise leave its flip-flops before the mean clock arrival and miss its hold budget.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
-export CTS_BUF_LIST = sg13g2_buf_4
+export CTS_BUF_LIST = sg13g2_buf_2
 
 # repair after the tree once the port budgets follow it
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -64,7 +64,6 @@ module tidycal_logic (
     logic               sampling;
     logic               second;
     logic               order_ba;
-    logic [11:0]        code;
     logic [15:0]        sum_decided;
     logic [15:0]        sum_first;
     logic signed [23:0] accumulator;
@@ -74,58 +73,70 @@ module tidycal_logic (
         for (int k = 0; k < 12; k++)
             weight[k] = k < 7 ? W_DESIGN[k] : stored[k];
 
-    // forced bits of the conversion in flight
-    logic [11:0] force_mask, force_val, sample_code;
-    logic        k_on;
-    logic [11:0] p_code;
-    always_comb begin
-        logic signed [17:0] target;
-        logic signed [17:0] rest;
-
-        // calibration sample P = U + s bit k + L, L greedy on the designed weights
-        target = 18'(offset) + 18'(HALF_REDUNDANCY[bit_k]) + 18'(DITHER[measurement[1:0]]);
-        p_code = BASE_U[bit_k];
+    // calibration sample P = U + s bit k + L, L greedy on the designed weights
+    function automatic logic [11:0] calibration_code(input logic [3:0] k, input logic [2:0] step,
+                                                     input logic signed [15:0] offset_value);
+        logic signed [17:0] target, rest;
+        logic [11:0] result;
+        target = 18'(offset_value) + 18'(HALF_REDUNDANCY[k]) + 18'(DITHER[step]);
+        result = BASE_U[k];
         if (target >= 0)
-            p_code[bit_k] = 1'b1;
+            result[k] = 1'b1;
         else
-            target = target + 18'(W_DESIGN[bit_k]);
+            target = target + 18'(W_DESIGN[k]);
         rest = target;
         for (int j = 10; j >= 0; j--)
-            if (j < int'(bit_k) && rest >= 18'(W_DESIGN[j])) begin
+            if (j < int'(k) && rest >= 18'(W_DESIGN[j])) begin
                 rest = rest - 18'(W_DESIGN[j]);
-                p_code[j] = 1'b1;
+                result[j] = 1'b1;
             end
+        return result;
+    endfunction
 
-        // residue A has bit k on, B has it off
-        k_on = !(second ^ order_ba);
-
-        case (state)
-            S_OFFSET: begin
-                force_mask  = FORCE_Z;
-                force_val   = FORCE_Z_VALUE;
-                sample_code = CODE_Z;
-            end
-            S_WEIGHT: begin
-                force_mask  = FORCE_ABOVE[bit_k];
-                force_val   = BASE_U[bit_k] | (12'(k_on) << bit_k);
-                sample_code = p_code;
-            end
-            default: begin
-                force_mask  = '0;
-                force_val   = '0;
-                sample_code = FIRST_TRIAL;
-            end
+    // forced bits of a conversion; residue A has bit k on, B has it off
+    function automatic logic [11:0] forced_mask(input state_t phase, input logic [3:0] k);
+        case (phase)
+            S_OFFSET: return FORCE_Z;
+            S_WEIGHT: return FORCE_ABOVE[k];
+            default:  return '0;
         endcase
-    end
+    endfunction
+
+    function automatic logic [11:0] forced_value(input state_t phase, input logic [3:0] k, input logic k_on);
+        case (phase)
+            S_OFFSET: return FORCE_Z_VALUE;
+            S_WEIGHT: return BASE_U[k] | (12'(k_on) << k);
+            default:  return '0;
+        endcase
+    endfunction
 
     // trial of the bit in flight, with its guard
-    logic [11:0] trial;
-    always_comb begin
-        trial = code | (force_mask & force_val);
-        if (!force_mask[bit_i])
-            trial = trial | (12'd1 << bit_i) | GUARD[bit_i];
-    end
-    assign dac_b = sampling ? sample_code : trial;
+    function automatic logic [11:0] trial_code(input logic [11:0] decided, input logic [11:0] mask,
+                                               input logic [11:0] value, input logic [3:0] i);
+        logic [11:0] result;
+        result = decided | (mask & value);
+        if (!mask[i])
+            result = result | (12'd1 << i) | GUARD[i];
+        return result;
+    endfunction
+
+    // Bits above the one in flight are the decided code, because the trial on the DAC carries them and
+    // the code is clear while sampling, so the code needs no register of its own.
+    wire [11:0] code = sampling ? 12'd0 : dac_b & ~((12'd2 << bit_i) - 12'd1);
+
+    // forced bits of the conversion in flight
+    wire [11:0] force_mask = forced_mask(state, bit_k);
+    wire [11:0] force_val  = forced_value(state, bit_k, !(second ^ order_ba));
+
+    // priority of the sequencer's events
+    wire last_bit  = bit_i == 4'd0;
+    wire abort     = pd_s && state != S_DOWN;
+    wire abandon   = !abort && (cal_s || cal_fall) &&
+                     (state == S_CONVERT || state == S_OFFSET || state == S_WEIGHT);
+    wire advance   = !abort && !abandon;
+    wire deciding  = state == S_CONVERT || state == S_OFFSET || state == S_WEIGHT;
+    wire conv_end  = advance && deciding && !sampling && last_bit;
+    wire cal_start = advance && state == S_WAKE && cycle >= wake_count - 8'd1 && !cal_s && (cal_pending || cal_fall);
 
     // decision and running sum of the kept weights
     wire        forced      = force_mask[bit_i];
@@ -133,14 +144,18 @@ module tidycal_logic (
     wire [15:0] sum_final   = sum_decided + ((!forced && cmp) ? 16'(weight[bit_i]) : 16'd0);
     wire [15:0] z_low       = 16'(weight[7]) + 16'(weight[3]);
     wire [8:0]  count_m1    = (9'd1 << log2_count) - 9'd1;
-    wire        last_bit    = bit_i == 4'd0;
     wire        last_repeat = measurement == count_m1;
-    wire signed [23:0] offset_sample = 24'(z_low) - 24'(sum_final);
-    wire signed [23:0] difference    = order_ba ? 24'(sum_first) - 24'(sum_final)
-                                                : 24'(sum_final) - 24'(sum_first);
+
+    // The sum reaches the correction and the calibration arithmetic only at the end of a conversion of
+    // its own kind, so those adders hold still through the decisions.
+    wire [15:0] sum_converted = conv_end && state == S_CONVERT ? sum_final : 16'd0;
+    wire [15:0] sum_measured  = conv_end && state != S_CONVERT ? sum_final : 16'd0;
+    wire signed [23:0] offset_sample = 24'(z_low) - 24'(sum_measured);
+    wire signed [23:0] difference    = order_ba ? 24'(sum_first) - 24'(sum_measured)
+                                                : 24'(sum_measured) - 24'(sum_first);
 
     // correction with rounding and saturation
-    wire signed [18:0] corrected = 19'(sum_final) + 19'(offset) - 19'(C0) + 19'sd2;
+    wire signed [18:0] corrected = 19'(sum_converted) + 19'(offset) - 19'(C0) + 19'sd2;
     wire [11:0] dout_next = corrected < 0 ? 12'd0 :
                             corrected[18:2] > 17'd4095 ? 12'd4095 : corrected[13:2];
 
@@ -168,34 +183,26 @@ module tidycal_logic (
     logic [11:0] code_d;
     logic [15:0] sum_decided_d;
 
-    // priority of the sequencer's events
-    wire abort     = pd_s && state != S_DOWN;
-    wire abandon   = !abort && (cal_s || cal_fall) &&
-                     (state == S_CONVERT || state == S_OFFSET || state == S_WEIGHT);
-    wire advance   = !abort && !abandon;
-    wire deciding  = state == S_CONVERT || state == S_OFFSET || state == S_WEIGHT;
-    wire conv_end  = advance && deciding && !sampling && last_bit;
-    wire cal_start = advance && state == S_WAKE && cycle >= wake_count - 8'd1 && !cal_s && (cal_pending || cal_fall);
-
     // clock gates
-    // Only the sequencer's state, bit pointer and outputs run on the free clock. The code and the running
-    // sum take a clock outside the decisions and in a decision that keeps its bit (a bit that is not kept
-    // leaves both as they are, since the code was cleared at the sample), the cycle counter outside the
-    // decisions, DOUT at the end of a conversion, the register file on a write or at the end of a
-    // calibration conversion, and the calibration registers only while calibrating. Every gate opens
-    // during reset too, so a reset held from power-up reaches its flops without an edge on rst_n.
+    // Only the synchronisers, the bit pointer and dac_b run on the free clock. The running sum takes a
+    // clock in a decision that keeps its bit, at the end of a conversion and in the wake, the cycle
+    // counter and the sample controls outside the decisions, DOUT at the end of a conversion, and the
+    // register file on a write or at the end of a calibration conversion. The sequencer's state and the
+    // calibration registers hold still through a conversion, which only PD and CAL can leave. Every gate
+    // opens during reset too, so a reset held from power-up reaches its flops without an edge on rst_n.
     wire decision_cycle   = deciding && !sampling && !last_bit;
-    wire clk_dec_enable   = !rst_n || !advance || !decision_cycle || decision;
+    wire clk_dec_enable   = !rst_n || (advance && ((deciding && !sampling && (last_bit || decision)) ||
+                                                   state == S_WAKE));
     wire clk_cycle_enable = !rst_n || !advance || !decision_cycle;
     wire clk_out_enable   = !rst_n || (conv_end && state == S_CONVERT);
     wire clk_reg_enable   = !rst_n || reg_we || (conv_end && state != S_CONVERT);
-    wire clk_cal_enable   = !rst_n || state == S_WAKE || state == S_OFFSET || state == S_WEIGHT;
-    logic clk_dec, clk_cycle, clk_out, clk_reg, clk_cal;
+    wire clk_state_enable = !rst_n || pd_s || cal_s || state != S_CONVERT;
+    logic clk_dec, clk_cycle, clk_out, clk_reg, clk_state;
     tidycal_clock_gate gate_dec (.clk(clk), .enable(clk_dec_enable), .gated(clk_dec));
     tidycal_clock_gate gate_cycle (.clk(clk), .enable(clk_cycle_enable), .gated(clk_cycle));
     tidycal_clock_gate gate_out (.clk(clk), .enable(clk_out_enable), .gated(clk_out));
     tidycal_clock_gate gate_reg (.clk(clk), .enable(clk_reg_enable), .gated(clk_reg));
-    tidycal_clock_gate gate_cal (.clk(clk), .enable(clk_cal_enable), .gated(clk_cal));
+    tidycal_clock_gate gate_state (.clk(clk), .enable(clk_state_enable), .gated(clk_state));
 
     // result
     always_ff @(posedge clk_out or negedge rst_n)
@@ -249,7 +256,47 @@ module tidycal_logic (
         end
 
     // calibration accumulators
-    always_ff @(posedge clk_cal or negedge rst_n)
+    logic               final_pass_d, order_ba_d;
+    logic [8:0]         measurement_d;
+    logic [3:0]         bit_k_d;
+    logic [15:0]        sum_first_d;
+    logic signed [23:0] accumulator_d;
+    always_comb begin
+        final_pass_d  = final_pass;
+        measurement_d = measurement;
+        bit_k_d       = bit_k;
+        order_ba_d    = order_ba;
+        sum_first_d   = sum_first;
+        accumulator_d = accumulator;
+        if (cal_start) begin
+            final_pass_d  = 1'b0;
+            measurement_d = '0;
+            accumulator_d = '0;
+            order_ba_d    = 1'b0;
+            bit_k_d       = mode == MODE_FROM_K ? first_bit : 4'd7;
+        end else if (conv_end && state == S_OFFSET) begin
+            accumulator_d = last_repeat ? '0 : accumulator + offset_sample;
+            measurement_d = last_repeat ? '0 : measurement + 9'd1;
+        end else if (conv_end && state == S_WEIGHT) begin
+            if (!second) begin
+                sum_first_d = sum_measured;
+            end else if (!last_repeat) begin
+                accumulator_d = accumulator + difference;
+                measurement_d = measurement + 9'd1;
+                order_ba_d    = !order_ba;
+            end else begin
+                accumulator_d = '0;
+                measurement_d = '0;
+                order_ba_d    = 1'b0;
+                if (bit_k == 4'd11)
+                    final_pass_d = 1'b1;
+                else
+                    bit_k_d = bit_k + 4'd1;
+            end
+        end
+    end
+
+    always_ff @(posedge clk_state or negedge rst_n)
         if (!rst_n) begin
             final_pass  <= 1'b0;
             measurement <= '0;
@@ -257,38 +304,21 @@ module tidycal_logic (
             order_ba    <= 1'b0;
             sum_first   <= '0;
             accumulator <= '0;
-        end else if (cal_start) begin
-            final_pass  <= 1'b0;
-            measurement <= '0;
-            accumulator <= '0;
-            order_ba    <= 1'b0;
-            bit_k       <= mode == MODE_FROM_K ? first_bit : 4'd7;
-        end else if (conv_end && state == S_OFFSET) begin
-            accumulator <= last_repeat ? '0 : accumulator + offset_sample;
-            measurement <= last_repeat ? '0 : measurement + 9'd1;
-        end else if (conv_end && state == S_WEIGHT) begin
-            if (!second) begin
-                sum_first <= sum_final;
-            end else if (!last_repeat) begin
-                accumulator <= accumulator + difference;
-                measurement <= measurement + 9'd1;
-                order_ba    <= !order_ba;
-            end else begin
-                accumulator <= '0;
-                measurement <= '0;
-                order_ba    <= 1'b0;
-                if (bit_k == 4'd11)
-                    final_pass <= 1'b1;
-                else
-                    bit_k <= bit_k + 4'd1;
-            end
+        end else begin
+            final_pass  <= final_pass_d;
+            measurement <= measurement_d;
+            bit_k       <= bit_k_d;
+            order_ba    <= order_ba_d;
+            sum_first   <= sum_first_d;
+            accumulator <= accumulator_d;
         end
 
     // sequencer; a new sample and a halt are applied at the end, over the fields they set
     always_comb begin
-        logic sample_now, sample_input, halt_now;
+        logic sample_now, sample_input, sample_long, halt_now;
         sample_now   = 1'b0;
         sample_input = 1'b0;
+        sample_long  = 1'b0;
         halt_now     = 1'b0;
 
         state_d       = state;
@@ -393,7 +423,9 @@ module tidycal_logic (
                                     state_d       = S_CONVERT;
                                     {sample_now, sample_input} = {1'b1, 1'b1};
                                 end else if (last_repeat) begin
-                                    state_d = S_WEIGHT;
+                                    // a third sampling cycle, see dac_b below
+                                    state_d     = S_WEIGHT;
+                                    sample_long = 1'b1;
                                 end
                             end
 
@@ -431,7 +463,7 @@ module tidycal_logic (
             trk_d         = sample_input;
             cal_sw_d      = !sample_input;
             pen_d         = 1'b0;
-            cycle_d       = '0;
+            cycle_d       = sample_long ? 8'hff : 8'd0;
             second_d      = 1'b0;
             code_d        = '0;
             bit_i_d       = 4'd11;
@@ -439,52 +471,80 @@ module tidycal_logic (
         end
     end
 
+    // DAC code of the next cycle
+    // The sample code follows the offset as written through the port, not the one captured from cmp in
+    // this cycle, whose path through the accumulator and the greedy search is far longer than a period.
+    // The first weight sample after the offset capture therefore shows a stale code for one cycle and is
+    // held for three cycles, so the code tracks for two full cycles like every other sample.
+    wire signed [15:0] offset_written = reg_we && reg_addr == ADDR_OFFSET ? reg_wdata : offset;
+    logic [11:0] dac_b_d;
+    always_comb begin
+        logic [11:0] mask, value;
+        mask  = forced_mask(state_d, bit_k_d);
+        value = forced_value(state_d, bit_k_d, !(second_d ^ order_ba_d));
+        if (!sampling_d)
+            dac_b_d = trial_code(code_d, mask, value, bit_i_d);
+        else
+            case (state_d)
+                S_OFFSET: dac_b_d = CODE_Z;
+                S_WEIGHT: dac_b_d = calibration_code(bit_k_d, measurement_d[2:0], offset_written);
+                default:  dac_b_d = FIRST_TRIAL;
+            endcase
+    end
+
+    // free clock
     always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            bit_i <= 4'd11;
+            dac_b <= FIRST_TRIAL;
+        end else begin
+            bit_i <= bit_i_d;
+            dac_b <= dac_b_d;
+        end
+
+    // sequencer state, which holds still through a conversion
+    always_ff @(posedge clk_state or negedge rst_n)
         if (!rst_n) begin
             state       <= S_WAKE;
             cal_pending <= 1'b0;
             ready       <= 1'b0;
-            bit_i       <= 4'd11;
-            sampling    <= 1'b0;
             second      <= 1'b0;
-            trk         <= 1'b0;
-            cal_sw      <= 1'b0;
-            pen         <= 1'b0;
             pd_a        <= 1'b0;
             boost       <= 1'b1;
             wake        <= 1'b1;
-            dvalid      <= 1'b0;
         end else begin
             state       <= state_d;
             cal_pending <= cal_pending_d;
             ready       <= ready_d;
-            bit_i       <= bit_i_d;
-            sampling    <= sampling_d;
             second      <= second_d;
-            trk         <= trk_d;
-            cal_sw      <= cal_sw_d;
-            pen         <= pen_d;
             pd_a        <= pd_a_d;
             boost       <= boost_d;
             wake        <= wake_d;
-            dvalid      <= dvalid_d;
         end
 
-    // wake and sample counter, outside the decisions
+    // wake and sample counter and the sample controls, outside the decisions
     always_ff @(posedge clk_cycle or negedge rst_n)
-        if (!rst_n)
-            cycle <= '0;
-        else
-            cycle <= cycle_d;
-
-    // code and running sum, in a decision only when it keeps its bit
-    always_ff @(posedge clk_dec or negedge rst_n)
         if (!rst_n) begin
-            code        <= '0;
-            sum_decided <= '0;
+            cycle    <= '0;
+            sampling <= 1'b0;
+            trk      <= 1'b0;
+            cal_sw   <= 1'b0;
+            pen      <= 1'b0;
+            dvalid   <= 1'b0;
         end else begin
-            code        <= code_d;
-            sum_decided <= sum_decided_d;
+            cycle    <= cycle_d;
+            sampling <= sampling_d;
+            trk      <= trk_d;
+            cal_sw   <= cal_sw_d;
+            pen      <= pen_d;
+            dvalid   <= dvalid_d;
         end
+
+    // running sum, in a decision only when it keeps its bit
+    always_ff @(posedge clk_dec or negedge rst_n)
+        if (!rst_n)
+            sum_decided <= '0;
+        else
+            sum_decided <= sum_decided_d;
 
 endmodule

@@ -47,8 +47,11 @@ package tidycal_pkg;
         16'd0, 16'd116, 16'd212, 16'd392, 16'd708, 16'd1272
     };
 
-    // quarter-LSB steps of L between repeats
-    localparam logic [15:0] DITHER [4] = '{16'd0, 16'd4, 16'd8, 16'd12};
+    // Steps of L between repeats, 1.125 LSB apart about the centre, so the residues of a cycle use
+    // different lower bits and their mismatch against the designed values averages out
+    localparam logic signed [15:0] DITHER [8] = '{
+        -16'sd63, -16'sd45, -16'sd27, -16'sd9, 16'sd9, 16'sd27, 16'sd45, 16'sd63
+    };
 
     localparam logic [7:0] BOOST_CYCLES = 8'd6;
 

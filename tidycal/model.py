@@ -23,6 +23,10 @@ FIGURE_NAMES = (["lsb", "pedestal"] + [f"weight{k}" for k in range(DAC_BITS)] + 
 OFFSET_LEVELS = (0.1, 0.25, 0.4)
 OFFSET_CODES = (0x144, 0x8a8, 0xec6)
 
+# Steps of up to 1 ns stopped one offset run at ss_cold sample 4 while the switch tracked (a NaN from
+# the device model), so the offset runs take 0.25 ns at most.
+MAX_STEP = "0.25n"
+
 # dac codes of the noise runs, near 0.25 and 0.38 V
 NOISE_CODES = (0x8a8, 0xe29)
 
@@ -135,7 +139,7 @@ def offset_deck(root, vdd):
             f"alterparam vc = {level}",
             "alterparam dv = 0",
             "reset",
-            "tran 0.1n 30.5n 0 1n",
+            f"tran 0.1n 30.5n 0 {MAX_STEP}",
             "let vod = v(outp) - v(outn)",
             "meas tran vod_edge find vod at=26.4n",
             "meas tran level find v(vdac) at=26.4n",
@@ -148,7 +152,7 @@ def offset_deck(root, vdd):
             "let second = first + 1m - $vod_first/6.5",
             "alterparam dv = $&second",
             "reset",
-            "tran 0.1n 30.5n 0 1n",
+            f"tran 0.1n 30.5n 0 {MAX_STEP}",
             "let vod = v(outp) - v(outn)",
             "meas tran vod_edge find vod at=26.4n",
             'set vod_second = "$&vod_edge"',
@@ -175,7 +179,7 @@ def offset_deck(root, vdd):
             "    let mid = (lo + hi)/2",
             "    alterparam dv = $&mid",
             "    reset",
-            "    tran 0.1n 30.5n 0 1n",
+            f"    tran 0.1n 30.5n 0 {MAX_STEP}",
             "    meas tran q_read find v(q) at=30.4n",
             "    meas tran supply find v(vdd) at=30.4n",
             "    let high = q_read gt 0.5*supply",
@@ -362,8 +366,8 @@ def ktc(capacitance, temperature_c):
 
 # settling
 
-def settle_deck(root, vdd, held):
-    """Bit 10's trial through the DAC and preamp, the held sample 10 LSB above the new level."""
+def settle_deck(root, vdd, held, low):
+    """Bit 10's trial through the DAC and preamp, run with the held sample above the new level and below it."""
     start, end = bits(SETTLE_FROM), bits(SETTLE_TO)
     lines = preamble(root, "tidycal_sar trial step through dac and preamp for the model")
     lines += bias_lines()
@@ -382,12 +386,15 @@ def settle_deck(root, vdd, held):
         "meas tran vdac_end find v(vdac) at=125n",
         "meas tran vod_latch find vod at=37.9n",
         "meas tran vod_end find vod at=125n",
-        f"let gain = vod_end/({held:.6f} - vdac_end)",
         "let step = vdac_end - vdac_start",
-        "let error = (vod_end - vod_latch)/gain",
-        'echo "settle_gain = $&gain"',
         'echo "settle_step = $&step"',
-        'echo "settle_error = $&error"',
+        'echo "settle_latch = $&vod_latch"',
+        'echo "settle_high = $&vod_end"',
+        f"alter vs dc = {low:.6f}",
+        "tran 0.1n 130n",
+        "let vod = v(outp) - v(outn)",
+        "meas tran vod_low find vod at=125n",
+        'echo "settle_low = $&vod_low"',
         ".endc",
         ".end",
     ]
@@ -395,11 +402,20 @@ def settle_deck(root, vdd, held):
 
 
 def settling(folder, root, vdd, weights, pedestal):
-    """Time constant in seconds that leaves the trial's input-referred error at the latch edge."""
-    held = dac_level(SETTLE_TO, pedestal, weights) + 10 * LSB
-    result = run(folder, settle_deck(root, vdd, held), "model_settle")
+    """Time constant in seconds that leaves the trial's input-referred error at the latch edge.
+
+    The preamp's gain comes from the difference of two held levels, 10 LSB either side of the new DAC
+    level, because one level alone reads the sample's comparator offset as a change of gain.
+    """
+    level = dac_level(SETTLE_TO, pedestal, weights)
+    held_high, held_low = level + 10 * LSB, level - 10 * LSB
+    result = run(folder, settle_deck(root, vdd, held_high, held_low), "model_settle")
+    high, low = (number(result.values, f"settle_{name}", "model_settle") for name in ("high", "low"))
+    gain = (high - low) / (held_high - held_low)
+    if gain <= 0:
+        raise ModelError(f"model_settle gave a preamp gain of {gain:.3g}")
     step = number(result.values, "settle_step", "model_settle")
-    error = number(result.values, "settle_error", "model_settle")
+    error = (high - number(result.values, "settle_latch", "model_settle")) / gain
     return settle_tau(step, error, HIGH_PHASE), step, error
 
 
@@ -531,12 +547,11 @@ def sine_inputs(count=2048, cycles=1021, dbfs=-1.0, centre=0.25, half_range=0.15
     return centre + amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count + phase)
 
 
-def dc_codes(folder, root, pedestal, weights, offset_lsb, registers, inputs):
-    """Codes in LSB of the noiseless model for DC inputs, its comparator offset set to a captured one.
+def dc_codes(folder, root, pedestal, weights, offsets, registers, inputs):
+    """Codes in LSB of the noiseless model for DC inputs, with the comparator's offsets at 0.1, 0.25 and 0.4 V.
 
-    The engine captures V(Z) - V(D), so a comparator that keeps bits with the sample raised by v_os
-    gives an offset of -v_os."""
-    figures = figures_from(pedestal, weights, [-offset_lsb * LSB] * 3)
+    The registers normally start an offset capture, so the engine keeps what this comparator gives."""
+    figures = figures_from(pedestal, weights, offsets)
     executable = build(folder, root)
     calibration, codes = simulate(folder, executable, "model_dc", figures, registers, inputs)
     return np.array(codes, dtype=float) / 4, calibration

@@ -17,16 +17,34 @@ cosimulation gives the logic no delay, so no transistor bench has shown this.
 The flow's repair cannot mend a path of this depth, and while it tried, it damaged other paths
 (``flow_repair_buffer_chains.rst``).
 
-The remedy belongs in the RTL. One attempt registered dac_b from the sequencer's next state (the
-sample code of the next cycle while it samples, else its next trial), with the calibration registers'
-next values worked out alongside. A Verilator run of it beside the combinational version, 3 million
-random cycles at each of three seeds, gave equal outputs at both clock edges, and the logic bench passed.
-In the flow, however, the miss moved into the register's D input (-14.3 ns after global routing at the
-slow corner): the offset captured at the end of the last offset conversion feeds the first weight
-sample's code in the same cycle, so the path runs from cmp, which arrives about 24 ns after the edge,
-through the offset's accumulator and the greedy search of the sample code. The twelve extra flip-flops
-on the free clock also raised the synthesised logic's power from 142 to 171 uW. The attempt was set
-aside. A fix needs a cycle between the offset's last conversion and the first weight sample (or the
-sample code of that measurement precomputed), which changes the calibration's cycle count, or an
-analysed multicycle budget for the sample code, which is used only while the switch tracks the DAC for
-two cycles. Until then the row setup_slack stays unmet.
+A first remedy registered dac_b from the sequencer's next state (the sample code of the next cycle
+while it samples, else its next trial), with the calibration registers' next values worked out
+alongside. In the flow the miss moved into the register's D input (-14.3 ns after global routing at the
+slow corner), because the offset captured at the end of the last offset conversion fed the first weight
+sample's code in the same cycle. That path runs from cmp, which arrives about 24 ns after the edge,
+through the offset's accumulator and the greedy search of the sample code.
+
+dac_b now comes from twelve flip-flops on the free clock, loaded with the code of the next cycle. The
+sample code takes the offset as it stands after a write on the register port, but never the offset
+captured from cmp in the same cycle. The first weight sample after the offset capture would therefore
+show a code from the previous offset for one cycle, so that sample alone is held for three sampling
+cycles in place of two (the cycle counter starts at 255 instead of 0). Its code from the new offset
+tracks for two full cycles like every other sample. A full calibration takes 158 N + 1 cycles, and an
+offset-only calibration is unchanged.
+
+The new logic was run in Verilator beside the previous RTL with the third sampling cycle added, a copy
+that differs in that cycle alone. With random comparator decisions, register writes, PD, CAL and resets,
+3 million cycles at each of the seeds 1, 2 and 3 gave every output and register read equal at both clock
+edges, except dac_b in the extra cycle (about 300 such cycles per seed). The extra cycle itself was
+checked against the previous RTL with a noise-free ``model/tidycal_model.sv`` around each of the two,
+over 1000 calibrations in random modes with N from 1 to 32, upper weights within 2 % of the design and
+offsets within 10 LSB, each followed by 30 conversions. With the extra cycle taken out, the new logic
+repeated the outputs, the offset and the stored weights of the previous one in all 2,059,389 cycles
+(78,251 codes). READY came exactly one cycle later after each of the 663 calibrations that measured
+weights and in the same cycle after the 337 offset-only ones. Neither testbench is committed.
+
+The flow (``signoff sim signoff/tidycal_sar.toml flow``) then gave 0.17 ns of setup slack and 0.12 ns of
+hold slack with no routing violation. With the power work of ``logic_routed_power.rst`` and the wider
+dither of ``calibration_lower_bit_mismatch.rst`` it gives 0.12 ns of setup slack at slow_1p08V_125C,
+where the worst paths run from the flip-flops of boost, pd_a and wake to their ports, and 0.11 ns of
+hold slack between two flip-flops at fast_1p32V_m40C. The logic bench passed with the same calibration results as before the register.

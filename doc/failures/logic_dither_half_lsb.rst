@@ -20,3 +20,7 @@ Comparator and DAC noise of a few tenths of an LSB dither the residues across th
 weight_recovery row will show at each corner. A corner with little noise can still be left near the
 0.59 LSB seen here. Finer steps of L would need a weight among bits 0 to 2 that is not a whole number of
 half-LSB units.
+
+The dither now steps L by 1.125 LSB over eight repeats, which moves the residues across the grid and
+across different lower bits. The bench's noiseless calibrations keep 0.35 LSB with it
+(``calibration_lower_bit_mismatch.rst``).

@@ -93,7 +93,7 @@ The designed weights of bits 0 to 6 are whole numbers of half-LSB units (1, 1.5,
 | 3 to 7 | W7 to W11 | [14:0] | designed weights | Weights of bits 7 to 11 in LSB/16 |
 | 8 | STATUS | [0] READY, [1] CAL, [2] powered down, [3] calibration pending | | Read only |
 
-A full calibration takes 158 N cycles (181 us at N = 32). PD during a calibration aborts it and keeps READY low, and the calibration restarts with cleared accumulators after the wake. A rise of CAL abandons a conversion without DVALID.
+A full calibration takes 158 N + 1 cycles (181 us at N = 32), because the first weight sample after the offset capture tracks for three cycles so that dac_b can come from flip-flops. Between repeats the sample's lower bits step over 7.9 LSB in eight steps, so the residues use different lower bits and their mismatch averages out. PD during a calibration aborts it and keeps READY low, and the calibration restarts with cleared accumulators after the wake. A rise of CAL abandons a conversion without DVALID.
 
 ## Sources
 
@@ -138,7 +138,7 @@ Benches are plain ngspice decks, or Python command benches that write decks arou
 | comparator_noise | noise | .noise of the preamp and the latch pair with the real bias, Cs and RL, input-referred, worst of 0.1, 0.25 and 0.4 V (an estimate) |
 | preamp_op | preamp_gain, preamp_margin | Preamp gain, bandwidth and every device's margin to saturation at six inputs from 0.06 to 0.44 V |
 | dac_noise | dac_noise | .noise of bias, DAC and RL from 1 kHz to 50 MHz at VDAC 0.25 and 0.38 V (an estimate) |
-| convert | dc_error, model_agreement | DAC weights from operating points, offset-only calibration at N = 1, one settled conversion for each of six DC inputs, and the noiseless model with the same weights and captured offset on the same inputs |
+| convert | dc_error, model_agreement | DAC weights from operating points, offset-only calibration at N = 1, one settled conversion for each of six DC inputs, and the noiseless model with the same weights and the comparator's offsets from the model's offset run at 0.1, 0.25 and 0.4 V, which captures its own offset, on the same inputs |
 | calibrate | function_tt | Full power-on calibration at N = 1, then six DC inputs through the engine's own correction |
 | top_weight | top_weight | Bits 7 to 10 written from the DAC block's weights, the engine measures bit 11 at N = 4 |
 | wake | wake | Four conversions of 0.2766 V, 30 cycles of power-down, then the first code within 1 LSB of the mean of the four |
@@ -164,9 +164,9 @@ The clean-clone run above took 91 minutes of wall time on 8 cores and 578 CPU mi
 - The converting power is about 651 uW at tt with the routed logic (437 uW in the transistors, 214 uW in the logic, 48 uW of it in the clock tree). The synthesised netlist without a tree gave 142 uW, which is what the power row saw before the flow existed (583 uW).
 - The routed logic misses setup by 15.5 ns at the slow corner on dac_b, whose calibration sample code is a combinational search of 16 ns (`doc/failures/flow_dac_code_path.rst`). The cosimulation gives the logic no delay, so the transistor benches do not see it. Hold and routing are clean.
 - The model misses SNDR at one ff_hot sample (38.2 dB). Its settling run takes the preamp's gain from a single run with the held sample 10 LSB above the DAC level, and that sample's comparator offset (about -4 mV) nearly cancels the 2.9 mV, so the gain read 0.28 in place of about 7.5 and the settling figure came out at 12.6 ns, which the model applies to every step. The gain must come from two levels or an offset-corrected sample. The model also misses weight recovery at one ss_cold sample (0.533 LSB), and it differs from the transistors' DC codes by up to 29 LSB at tt, because the transistors' codes run 3.3% steeper than the model's. The model's design runs across temperature and its noise budget table are not built.
-- Without noise the calibration resolves a weight only to the half-LSB grid of bits 0 to 2, 0.59 LSB after scaling (`doc/failures/logic_dither_half_lsb.rst`).
+- Without noise the calibration resolves a weight to 0.35 LSB after scaling in the logic bench (0.59 LSB with the earlier dither of quarter-LSB steps, `doc/failures/logic_dither_half_lsb.rst` and `doc/failures/calibration_lower_bit_mismatch.rst`).
 - The comparator's noise meets its 100 uV row with 93 uV at ff_hot and 0.1 V, above the 80 uV design target.
-- At the crossings ff_hot_low and ff_hot_slow_passives the preamp's gain at 0.06 V falls to 4.92 to 4.95, and at ss_cold_fast_passives the DAC's highest X node reaches 0.589 V (`doc/crossings.rst`).
+- At the crossings ff_hot_low and ff_hot_slow_passives the preamp's gain at 0.06 V falls to 4.92 to 4.95, and at ss_cold_fast_passives the DAC's highest X node reaches 0.589 V (`doc/crossings.rst`). A preamp that mended both crossings slowed the wake at ss_hot from 1.58 to 2.08 us and was set aside (`doc/failures/preamp_crossing_level.rst`).
 - VDAC's own capacitance in the drawn DAC is 66 to 130 fF from 0.06 to 0.38 V but 356 fF at 0.44 V, where the on switches are in triode and their X nodes appear on VDAC (a 1 MHz AC run at tt on the extraction). The settle row steps to 0.227 V and is met.
 - The bias's two 20 pF MIM capacitors (pin to reference gate, and vbp) take about as much area as the DAC array.
 - The flow times both Liberty corners on one nominal SPEF, so the RC corners are not modelled.
