@@ -38,9 +38,10 @@ real-number model (``model/tidycal_model.sv``) and the sign-off configuration of
    * - Wake from power-down
      - 17-cycle wake count from the release, then one conversion: 1.08 us at tt, ss_cold and ff_hot
    * - SNDR, -1 dBFS near Nyquist
-     - 54.0 to 55.8 dB in 39 of 40 model samples over the corners (see "Characterisation")
+     - 53.9 to 55.8 dB over 40 model samples at the four corners, 54.4 dB or more outside ss_hot
+       (see "Characterisation")
    * - Power while converting
-     - 651 uW at tt (437 uW analog, 214 uW logic)
+     - 584 uW at tt (437 uW analog, 147 uW logic)
 
 Block diagram
 -------------
@@ -218,7 +219,7 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
 (1.08 V, 125 C) and ff_hot (1.32 V, 125 C). Rows with samples hold the worst of 20 (transistors) or 10
 (model) mismatch samples.
 
-.. list-table:: Sign-off run of commit d26acd5 (clean clone, ``bash .ci/run``)
+.. list-table:: Sign-off run of commit 067803a (clean clone, ``bash .ci/run``)
    :header-rows: 1
    :widths: 18 16 9 9 9 9 30
 
@@ -231,7 +232,7 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - Bench, level
    * - function_tt
      - at most 2 LSB
-     - 0.90
+     - 0.91
      -
      -
      -
@@ -259,7 +260,7 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - wake, transistors
    * - power
      - at most 600 uW
-     - **651**
+     - 584
      -
      -
      -
@@ -294,24 +295,24 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - comparator_noise, .noise estimate
    * - sndr
      - at least 54 dB
-     - 54.83
-     - 54.46
-     - 54.00
-     - **38.16**
+     - 54.93
+     - 54.90
+     - **53.87**
+     - 54.44
      - model, worst of 10 samples
    * - weight_recovery
      - at most 0.5 LSB
-     - 0.397
-     - **0.533**
-     - 0.382
-     - 0.385
+     - 0.380
+     - 0.422
+     - 0.457
+     - 0.327
      - model, worst of 10 samples
    * - model_agreement
      - at most 1 LSB
-     - **29**
-     - **23**
-     - **26**
-     - **27.5**
+     - **11.5**
+     - **12**
+     - **14**
+     - **4**
      - convert, model against transistors
    * - logic_bench
      - 0 failures
@@ -329,14 +330,14 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - logic, Icarus
    * - setup_slack
      - at least 0 ns
-     - **-15.51**
+     - 0.123
      -
      -
      -
      - flow, slow and fast
    * - hold_slack
      - at least 0 ns
-     - 0.106
+     - 0.114
      -
      -
      -
@@ -350,17 +351,17 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - flow
    * - sndr_stretch
      - at least 56 dB
-     - 54.83
-     - 54.46
-     - 54.00
-     - 38.16
+     - 54.93
+     - 54.90
+     - 53.87
+     - 54.44
      - model, stretch
    * - pd_current
      - at most 1 uA at 125 C
-     - 2.14
-     - 1.94
-     - 1.94
-     - 3.70
+     - 2.23
+     - 2.03
+     - 2.03
+     - 3.78
      - powerdown, stretch
    * - full_scale
      - within 1% of tt
@@ -399,27 +400,29 @@ Plots
 .. figure:: model_spectrum.png
 
    Spectrum of a -1 dBFS sine near Nyquist after the power-on calibration (model at ss_hot without
-   mismatch, its figures from the blocks at ss_hot, ``make plots``).
+   mismatch, its figures from the blocks at ss_hot, the model run of ``make plots`` on commit 067803a).
 
 .. figure:: model_sndr.png
 
    SNDR against input frequency at -1 dBFS and against input level near Nyquist (model at ss_hot,
-   ``make plots``). The model has no frequency-dependent term beyond its settling, so the curve against
-   frequency shows the spread of its noise draws.
+   ``make plots`` on commit 067803a). The model has no frequency-dependent term beyond its settling, so
+   the curve against frequency shows the spread of its noise draws (54.18 to 54.33 dB from 11 to 1021
+   cycles in 2048).
 
 .. figure:: model_inl_dnl.png
 
    INL and DNL of the 10-bit code from a ramp of 16 conversions a code (model at ss_hot, noise included,
-   ``make plots``).
+   ``make plots`` on commit 067803a): at most 1.44 LSB and 0.94 LSB.
 
 .. figure:: power.png
 
-   Converting power at tt, split into the transistors and the logic's OpenSTA groups (power bench).
+   Converting power at tt, split into the transistors and the logic's OpenSTA groups (power bench in the
+   clean-clone run of commit 067803a, transistors with the extracted DAC and the routed logic).
 
 .. figure:: wake.png
 
-   Codes of 0.2766 V before a power-down and after the wake (wake bench at tt, transistors with the
-   extracted DAC).
+   Codes of 0.2766 V before a power-down and after the wake (wake bench at tt in the clean-clone run of
+   commit d26acd5, transistors with the extracted DAC).
 
 .. figure:: dac_layout.png
 
@@ -434,12 +437,12 @@ Limitations
   constant of about 0.33 us. The first code after the wake is then 3.5 LSB off, and the second is valid.
 - The DAC node's noise is 129 to 139 uV against the 90 uV of the noise budget. The DAC alone gives 109 to
   122 uV, white noise of its sources and RL.
-- The converting power is 651 uW at tt with the routed logic, against 600 uW.
-- The routed logic misses setup by 15.5 ns on DAC_B at the slow corner, because the calibration's sample
-  code is decoded combinationally.
-- The model's SNDR falls to 38.2 dB at one ff_hot mismatch sample, because the model bench read the
-  preamp's gain from one run whose 2.9 mV overdrive that sample's comparator offset nearly cancels, which
-  made its settling term far too slow. Its DC codes differ from the transistors' by up to 29 LSB, mostly a
-  gain difference. The converter on
-  transistors meets its DC error row at every corner.
-- The power-down current is 1.9 to 3.7 uA at 125 C against the 1 uA stretch goal.
+- The model's SNDR falls to 53.87 dB at one ss_hot mismatch sample (53.87 to 54.76 dB at ss_hot). The DAC
+  node's noise takes 117 uV of the model's 181 uV there, where its budget is 90 uV.
+- The noiseless model's DC codes differ from the transistors' by 4 to 14 LSB, mostly a gain difference,
+  because the held sample moves during the first decisions by 3.9% of the input and the model sees 2.5%
+  of it. The converter on transistors meets its DC error row at every corner.
+- Weights captured at one end of the temperature range are used at the other with 54.38 dB at worst in
+  the model (a mismatch sample from ss_cold to ss_hot). A full calibration (181 us at N = 32) is advised
+  after a large change of temperature.
+- The power-down current is 2.0 to 3.8 uA at 125 C against the 1 uA stretch goal.

@@ -26,7 +26,7 @@ stands in ``signoff/pending``.
        error, ``calibration_lower_bit_mismatch.rst``). The top-weight run writes bits 7 to 10 from the
        DAC block's simulation and lets the engine measure bit 11 alone.
      - ``top_weight`` at tt. Row ``weight_recovery`` on the model (model bench, N = 32, 10 samples a corner),
-       missed at one ss_cold sample (pending).
+       met at every corner since the wider dither.
    * - R2
      - Residue B converted always 430 ns after A turns hold droop into a bias of every weight.
      - major

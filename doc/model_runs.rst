@@ -11,8 +11,8 @@ ss_hot. It then runs ``model/design_runs.py`` on the figures files that those ru
 printout is kept in ``build/model_runs/design_runs.txt``. A bench run that failed or a swap that could
 not run is printed there, and the target then fails.
 
-Every figure below is a model figure from ``make model-runs`` on commit 9db0af7 with the target and
-``model/design_runs.py`` added, read from that printout. Each run draws its noise from the generator
+Every figure below is a model figure from ``make model-runs`` on the tree of commit 067803a, read from
+that printout. Each run draws its noise from the generator
 seeded by its sample number, so it repeats exactly.
 
 Runs
@@ -32,48 +32,48 @@ full power-on calibration at N = 32, then a -1 dBFS sine of 1021 cycles in 2048 
    * - tt
      - tt, 1.20 V, 27 C
      - nominal
-     - 55.31
-     - 0.229
+     - 55.14
+     - 0.221
    * - tt_temp_125.0
      - tt, 1.20 V, 125 C
      - nominal
-     - 54.99
-     - 0.174
+     - 54.94
+     - 0.102
    * - ss_cold
      - ss, 1.08 V, -40 C
      - nominal
-     - 55.35
-     - 0.206
+     - 55.33
+     - 0.109
    * - ss_hot
      - ss, 1.08 V, 125 C
      - nominal
-     - 54.73
-     - 0.170
+     - 54.26
+     - 0.189
    * - ff_hot
      - ff, 1.32 V, 125 C
      - nominal
-     - 55.03
-     - 0.099
+     - 55.06
+     - 0.213
    * - ss_cold_sample_1
      - ss, 1.08 V, -40 C
      - 1
-     - 55.05
-     - 0.218
+     - 54.92
+     - 0.112
    * - ss_hot_sample_1
      - ss, 1.08 V, 125 C
      - 1
-     - 54.39
-     - 0.328
+     - 54.65
+     - 0.203
    * - ss_cold_sample_2
      - ss, 1.08 V, -40 C
      - 2
-     - 54.94
-     - 0.481
+     - 55.13
+     - 0.174
    * - ss_hot_sample_2
      - ss, 1.08 V, 125 C
      - 2
-     - 54.65
-     - 0.357
+     - 54.76
+     - 0.128
 
 Temperature swap
 ----------------
@@ -114,64 +114,64 @@ The runs are paired as follows:
      - Swapped, N = 128
    * - ss_cold
      - ss_hot
-     - 54.73
-     - 54.40
-     - 54.66
-     - 54.83
+     - 54.26
+     - 54.63
+     - 54.68
+     - 54.94
    * - ss_hot
      - ss_cold
-     - 55.35
-     - 55.18
-     - 55.49
-     - 55.28
+     - 55.33
+     - 55.42
+     - 55.42
+     - 55.62
    * - tt
      - tt, 125 C
-     - 54.99
      - 54.94
-     - 54.98
-     - 55.17
+     - 55.26
+     - 55.00
+     - 55.16
    * - tt, 125 C
      - tt
-     - 55.31
-     - 55.39
-     - 55.38
-     - 55.42
+     - 55.14
+     - 55.14
+     - 55.62
+     - 55.63
    * - ss_cold, sample 1
      - ss_hot, sample 1
-     - 54.39
-     - 54.35
-     - 54.50
-     - 54.57
+     - 54.65
+     - 54.59
+     - 54.49
+     - 54.38
    * - ss_hot, sample 1
      - ss_cold, sample 1
-     - 55.05
-     - 54.86
-     - 54.08
-     - 54.34
+     - 54.92
+     - 55.16
+     - 54.66
+     - 55.19
    * - ss_cold, sample 2
      - ss_hot, sample 2
-     - 54.65
-     - 54.84
-     - 54.18
-     - **53.77**
+     - 54.76
+     - 54.74
+     - 54.38
+     - 54.53
    * - ss_hot, sample 2
      - ss_cold, sample 2
-     - 54.94
-     - 54.79
-     - 54.66
      - 55.13
+     - 55.27
+     - 55.08
+     - 54.91
    * - tt
      - ff_hot
-     - 55.03
-     - 55.30
-     - 55.26
-     - 55.44
+     - 55.06
+     - 55.32
+     - 55.12
+     - 55.39
    * - ff_hot
      - tt
-     - 55.31
-     - 55.39
-     - 55.50
-     - 55.54
+     - 55.14
+     - 55.14
+     - 55.51
+     - 55.58
 
 .. list-table:: Weights, DC codes and offset (LSB)
    :header-rows: 1
@@ -187,94 +187,94 @@ The runs are paired as follows:
      - Offset drift
    * - ss_cold
      - ss_hot
-     - 0.170
-     - 0.210
-     - 0.143
+     - 0.189
+     - 0.111
+     - 0.052
      - 0.004
-     - 1.50
-     - 0.26
-     - -6.38
+     - 3.75
+     - 0.31
+     - -5.25
    * - ss_hot
      - ss_cold
-     - 0.206
-     - 0.173
-     - 0.189
+     - 0.109
+     - 0.187
+     - 0.075
      - 0.004
-     - 1.25
-     - 0.25
-     - +6.69
+     - 3.83
+     - 0.20
+     - +5.38
    * - tt
      - tt, 125 C
-     - 0.174
-     - 0.229
-     - 0.050
+     - 0.102
+     - 0.221
+     - 0.088
      - 0.001
-     - 4.25
-     - 0.24
-     - -6.00
+     - 1.25
+     - 0.15
+     - -6.13
    * - tt, 125 C
      - tt
-     - 0.229
-     - 0.174
-     - 0.063
+     - 0.221
+     - 0.102
+     - 0.071
      - 0.001
-     - 4.00
-     - 0.29
-     - +6.19
+     - 1.00
+     - 0.15
+     - +6.25
    * - ss_cold, sample 1
      - ss_hot, sample 1
-     - 0.328
-     - 0.128
-     - 0.163
+     - 0.203
+     - 0.159
+     - 0.159
      - 0.172
-     - 0.50
-     - 0.15
-     - -5.13
+     - 5.25
+     - 0.32
+     - -4.94
    * - ss_hot, sample 1
      - ss_cold, sample 1
-     - 0.218
-     - 0.499
-     - 0.407
+     - 0.112
+     - 0.257
+     - 0.163
      - 0.172
-     - 0.50
-     - 0.15
-     - +5.31
+     - 5.25
+     - 0.32
+     - +5.06
    * - ss_cold, sample 2
      - ss_hot, sample 2
-     - 0.357
-     - **0.800**
-     - **0.713**
+     - 0.128
+     - 0.494
+     - **0.564**
      - 0.319
-     - 2.75
-     - 0.46
-     - -6.75
+     - 1.00
+     - 0.45
+     - -6.81
    * - ss_hot, sample 2
      - ss_cold, sample 2
-     - 0.481
-     - 0.216
-     - 0.154
+     - 0.174
+     - 0.194
+     - 0.148
      - 0.319
-     - 2.50
-     - 0.65
+     - 1.00
+     - 0.55
      - +6.94
    * - tt
      - ff_hot
-     - 0.099
-     - 0.228
-     - 0.049
+     - 0.213
+     - 0.222
+     - 0.089
      - 0.001
-     - 3.25
-     - 0.40
-     - -19.50
+     - 3.50
+     - 0.20
+     - -19.63
    * - ff_hot
      - tt
-     - 0.229
-     - 0.097
-     - 0.055
+     - 0.221
+     - 0.214
+     - 0.093
      - 0.001
-     - 3.00
-     - 0.44
-     - +19.81
+     - 3.50
+     - 0.20
+     - +19.56
 
 The columns of the second table are defined as follows:
 
@@ -292,27 +292,28 @@ The columns of the second table are defined as follows:
 
 Without mismatch the DAC's weights move together with temperature, and they drift against each other by
 at most 0.004 LSB between -40 and 125 C. A swapped calibration is then as good as the capture's own, and
-every swap without mismatch gives 54.66 dB or more. The DC codes move by up to 4.25 LSB, almost all of
+every swap without mismatch gives 54.68 dB or more. The DC codes move by up to 3.8 LSB, almost all of
 it gain. The calibration's chain leaves a common scale on bits 7 to 11 that differs from one
-calibration to the next, and at most 0.44 LSB is left after an endpoint fit.
+calibration to the next, and at most 0.31 LSB is left after an endpoint fit.
 
 Mismatch makes the weights of one die drift against each other by 0.172 LSB (sample 1) and 0.319 LSB
 (sample 2) between -40 and 125 C, and this drift adds to the capture's own error. Weights captured at
-ss_cold and used at ss_hot on sample 2 are 0.800 LSB off and give 54.18 dB, and 53.77 dB with the
-calibration at N = 128, which is below the specification's 54 dB. The swap from ss_hot to ss_cold on
-sample 1 gives 54.08 dB with 0.499 LSB. The longer calibration lowers the capture's own error but not
-the drift (``doc/failures/model_weights_over_temperature.rst``). A calibration at the temperature of use
-gives 54.39 to 55.35 dB on every run here.
+ss_cold and used at ss_hot on sample 2 are 0.494 LSB off and give 54.38 dB, and 0.564 LSB and 54.53 dB
+with the calibration at N = 128. The swap from ss_cold to ss_hot on sample 1 gives 54.49 dB, and
+54.38 dB at N = 128. Every swap stays above the specification's 54 dB, with 0.53 dB or less to spare on
+the mismatch samples at ss_hot. The longer calibration lowers the capture's own error but not the drift
+(``doc/failures/model_weights_over_temperature.rst``). A calibration at the temperature of use gives
+54.26 to 55.33 dB on every run here.
 
-The captured offset moves by 5.1 to 6.9 LSB (1.5 to 2.0 mV) between -40 and 125 C at one process, and by
-6.0 to 6.2 LSB between 27 and 125 C at tt. An offset-only calibration (N conversions, about 16 us at
+The captured offset moves by 4.9 to 6.9 LSB (1.4 to 2.0 mV) between -40 and 125 C at one process, and by
+6.1 to 6.3 LSB between 27 and 125 C at tt. An offset-only calibration (N conversions, about 16 us at
 N = 32) captures it again without touching the weights.
 
 Noise budget at the worst corner
 --------------------------------
 
 The worst corner is the locked corner without mismatch with the lowest SNDR from the model bench,
-ss_hot at 54.73 dB. Every term is taken from the figures file of that run (``model_sine.figures``). A
+ss_hot at 54.26 dB. Every term is taken from the figures file of that run (``model_sine.figures``). A
 term is turned off by zeroing it in a copy of the figures. The offset's bow is turned off by setting
 the offsets at 0.1 and 0.4 V to the one at 0.25 V, which keeps the offset and removes its movement over
 the range.
@@ -336,64 +337,64 @@ sees that term alone.
      - Whole run (dB)
    * - quantisation
      - none
-     - 61.42
-     - 80.3
-     - 80.3
+     - 61.43
+     - 80.2
+     - 80.2
      -
    * - weight errors
      - N = 32 calibration
-     - 60.29
-     - 91.4
-     - 43.6
-     - 59.54
+     - 60.55
+     - 88.7
+     - 37.9
+     - 60.50
    * - kT/C
      - 49.9 uV
-     - 59.21
-     - 103.5
-     - 48.6
-     - 58.95
+     - 59.35
+     - 101.9
+     - 50.1
+     - 59.51
    * - comparator noise
      - 83.6 uV
-     - 58.02
-     - 118.7
-     - 75.8
-     - 57.74
+     - 57.98
+     - 119.3
+     - 79.7
+     - 57.59
    * - DAC white noise
      - 133.9 uV
-     - 56.23
-     - 145.9
-     - 113.7
-     - 56.07
+     - 56.29
+     - 144.9
+     - 114.6
+     - 55.97
    * - DAC slow noise
      - 38.1 uV at 0.38 V
-     - 59.96
-     - 95.0
-     - 25.8
-     - 59.25
+     - 60.24
+     - 92.0
+     - 24.3
+     - 60.45
    * - droop
-     - 2.33 V/s, 1.0 uV in 430 ns
-     - 60.32
-     - 91.1
+     - 1.0 uV in 430 ns
+     - 60.57
+     - 88.6
      - 0.0
-     - 59.55
+     - 60.49
    * - settling
      - tau 5.11 ns
-     - 60.17
-     - 92.7
-     - 15.4
-     - 59.27
+     - 60.50
+     - 89.3
+     - 10.0
+     - 60.50
    * - offset bow
-     - -0.34, 2.38 and 4.72 mV at 0.1, 0.25 and 0.4 V
-     - 58.51
-     - 112.2
-     - 65.1
-     - 57.73
+     - -0.36, 2.35 and 4.69 mV at 0.1, 0.25 and 0.4 V
+     - 59.42
+     - 101.1
+     - 48.5
+     - 59.43
    * - all
      - every term
-     - 54.40
-     - 180.0
+     - 54.63
+     - 175.3
      -
-     - 54.73
+     - 54.26
 
 .. list-table:: Against the noise budget
    :header-rows: 1
@@ -403,38 +404,40 @@ sees that term alone.
      - Model at ss_hot (uV rms)
    * - quantisation
      - 87
-     - 80.3
+     - 80.2
    * - kT/C
      - 52
-     - 48.6
+     - 50.1
    * - comparator
      - 80 (limit 100)
-     - 75.8
+     - 79.7
    * - DAC node (white and slow)
      - 90
-     - **116.6**
+     - **117.1**
    * - weight errors
      - 40
-     - **43.6**
+     - 37.9
    * - distortion (droop, settling, offset bow)
      - 50
-     - **66.9**
+     - 49.5
    * - total
      - 169.9 (54.91 dB)
-     - **185.9** (54.13 dB)
+     - **181.4** (54.34 dB)
 
-The shares add up to 185.9 uV, and every term together gives 180.0 uV (54.40 dB) with the weights
-written, so the terms add nearly in power. With its own calibration the run gives 54.73 dB, 0.73 dB above
-the specification's 54 dB. The whole-run column is lower than the first for every term, because a
+The shares add up to 181.4 uV, and every term together gives 175.3 uV (54.63 dB) with the weights
+written, so the terms add nearly in power. With its own calibration the run gives 54.26 dB, 0.26 dB above
+the specification's 54 dB. The whole-run column is lower than the first for most terms, because a
 calibration that sees one term alone has less noise to dither its residues than one that sees them all.
-The run with no term at all (59.54 dB) keeps the half-LSB weight grid of the noiseless calibration
-(``doc/failures/logic_dither_half_lsb.rst``).
+The run with no term at all (60.50 dB) keeps what the noiseless calibration leaves (0.35 LSB in the logic
+bench).
 
-Three lines exceed the budget. The DAC node gives 116.6 uV against 90, as its own row (dac_noise)
-already shows on the extracted DAC. The distortion gives 66.9 uV against 50, almost all of it the
-comparator offset's bow (``doc/failures/model_offset_bow.rst``). The weight errors give 43.6 uV against
-40. The sampler's nonlinearity and the preamp's input charge at the hold edge, which the distortion line
-also covers, are not in the model.
+One line exceeds the budget. The DAC node gives 117.1 uV against 90, as its own row (dac_noise) already
+shows on the extracted DAC. The distortion gives 49.5 uV against 50, almost all of it the comparator
+offset's bow (``doc/failures/model_offset_bow.rst``), and the weight errors give 37.9 uV against 40. The
+sampler's nonlinearity and the preamp's input charge at the hold edge, which the distortion line also
+covers, are not in the model. The held sample's move during the first decisions, which the model's
+offset run sees only in part (``doc/failures/model_held_sample_kick.rst``), is nearly straight on the
+transistors (3.9% of the input at tt) and adds little distortion there.
 
 Not run
 -------

@@ -31,7 +31,8 @@ The first-trial run came closest on the codes, 6 LSB in the convert bench itself
 line through the outer two, a bow that the transistors' codes do not show (0.86 LSB after the endpoint
 fit), and with it the model's SNDR at ss_cold fell to 52.9 to 53.9 dB over five samples. A model that
 distorts where the transistors do not misjudges the SNDR row, so the convert bench now gives the model
-the three offsets of the same offset run as the model bench, with the DAC at each level. The row
-model_agreement stays unmet. A model within 1 LSB needs an offset run that follows a conversion's trial
+the three offsets of the same offset run as the model bench, with the DAC at each level. In the clean-clone run of
+commit 067803a the convert bench gave 11.5, 12, 14 and 4 LSB at tt, ss_cold, ss_hot and ff_hot, and the
+row model_agreement stays unmet. A model within 1 LSB needs an offset run that follows a conversion's trial
 sequence to each level (twelve periods where the present run takes one, about fourteen times its time in
 every model run), or a held sample that the DAC does not move, which is a change to the preamp's input.

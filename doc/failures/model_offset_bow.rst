@@ -15,3 +15,7 @@ with every term and its own calibration gives 54.73 dB, so the SNDR row holds at
 No change was made to the design. The model knows the offset at three levels only, so the shape between
 them, and with it the size of the harmonics, is not known from these runs. An offset run at more levels
 would show it before the preamp's operating point is changed for this.
+
+With the wider calibration dither and the offset runs at a step of 0.25 ns (``make model-runs`` on the
+tree of commit 067803a) the offsets at ss_hot read -0.36, 2.35 and 4.69 mV, the bow adds 48.5 uV, and
+the distortion line comes to 49.5 uV, inside its 50 uV.

@@ -1,5 +1,5 @@
-Weights captured at one end of the temperature range miss 54 dB at the other
-=============================================================================
+Weights captured at one end of the temperature range
+====================================================
 
 The power-on calibration measures bits 7 to 11 at the temperature of the power-on, and the weights stay
 in their flops while the die warms or cools. In the model's temperature swap (``make model-runs``,
@@ -12,9 +12,13 @@ Without mismatch the true weights of bits 7 to 11 drift against each other by at
 -40 and 125 C, because every weight tracks the same threshold. A threshold mismatch moves a source's
 current by gm/ID times the mismatch, and gm/ID changes with temperature, so the weights of one die move
 against each other. Sample 1 drifts by 0.172 LSB and sample 2 by 0.319 LSB over the range. The drift of
-sample 2 adds to the 0.481 LSB that its own calibration at ss_cold leaves, which gives the 0.800 LSB. A
+sample 2 added to the 0.481 LSB that its own calibration at ss_cold left, which gave the 0.800 LSB. A
 longer calibration lowers only the calibration's part.
 
-No change was made to the design. A calibration at the temperature of use gave 54.39 to 55.35 dB on
-every run of the swap, so a full calibration (181 us at N = 32) after a large change of temperature
-restores the converter. The datasheet must say so until background weight tracking exists.
+The wider dither of ``calibration_lower_bit_mismatch.rst`` lowered the calibration's own part. In the
+same swap on the tree of commit 067803a the weights of sample 2 captured at ss_cold were 0.494 LSB off at
+ss_hot and gave 54.38 dB (0.564 LSB and 54.53 dB at N = 128), and every swap gave 54.38 dB or more. The
+drift itself is unchanged, and it leaves 0.53 dB or less above 54 dB on the mismatch samples at ss_hot, so
+a full calibration (181 us at N = 32) after a large change of temperature is still advised until
+background weight tracking exists. A calibration at the temperature of use gave 54.26 to 55.33 dB on
+every run of the swap.

@@ -8,35 +8,35 @@ Every analog block has been sized over the four locked corners, and the DAC is d
 
 ## Results
 
-Figures come from `bash .ci/run` in a clean clone of commit d26acd5 with an empty HOME (the circuits, benches, model and logic of this commit; later commits change documents and the pending list's wording only). Every block except the DAC is simulated from its schematic with estimated wire loads between blocks. The DAC is drawn, and every bench that holds it simulates its extraction (capacitance only, fingers merged per schematic device). The model rows run the real-number model around the RTL, fed at each corner and sample from block runs. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
+Figures come from `bash .ci/run` in a clean clone of commit 067803a with an empty HOME (the circuits, benches, model and logic of this commit; later commits change documents and the pending list's wording only). Every block except the DAC is simulated from its schematic with estimated wire loads between blocks. The DAC is drawn, and every bench that holds it simulates its extraction (capacitance only, fingers merged per schematic device). The model rows run the real-number model around the RTL, fed at each corner and sample from block runs. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, level |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.90 | | | | calibrate, extracted DAC |
+| function_tt | at most 2 LSB | 0.91 | | | | calibrate, extracted DAC |
 | dc_error | at most 2 LSB | 0.86 | 0.63 | 0.51 | 0.77 | convert, extracted DAC |
 | top_weight | within 1 LSB | 0.14 | | | | top_weight, extracted DAC |
 | wake | at most 1.5 us | 1.08 | 1.08 | **1.58** | 1.08 | wake, extracted DAC |
-| power | at most 600 uW | **651** | | | | power, extracted DAC plus OpenSTA of the routed logic |
+| power | at most 600 uW | 584 | | | | power, extracted DAC plus OpenSTA of the routed logic |
 | offset | at most 15 mV | 8.33 | 7.83 | 6.47 | 11.27 | comparator, 20 seeds, schematic |
 | redundancy | below 1 LSB | 0.689 | 0.711 | 0.732 | 0.671 | dac_weights, 20 seeds, extracted DAC |
 | settle | at most 15 ns | 10.34 | 12.21 | 12.64 | 8.92 | dac_settle, extracted DAC, in both configurations |
 | noise | at most 100 uV | 65.9 | 51.8 | 83.6 | 92.9 | comparator_noise, worst of 0.1, 0.25 and 0.4 V, estimate from .noise |
-| sndr | at least 54 dB | 54.83 | 54.46 | 54.00 | **38.16** | model, worst of 10 samples |
-| weight_recovery | at most 0.5 LSB | 0.397 | **0.533** | 0.382 | 0.385 | model, worst of 10 samples |
-| model_agreement | at most 1 LSB | **29** | **23** | **26** | **27.5** | convert, noiseless model against the transistors |
+| sndr | at least 54 dB | 54.93 | 54.90 | **53.87** | 54.44 | model, worst of 10 samples |
+| weight_recovery | at most 0.5 LSB | 0.380 | 0.422 | 0.457 | 0.327 | model, worst of 10 samples |
+| model_agreement | at most 1 LSB | **11.5** | **12** | **14** | **4** | convert, noiseless model against the transistors |
 | logic_bench | 0 failures | 0 | | | | logic, 85 cases |
 | reset_unknown | 0 outputs | 0 | | | | logic, Icarus on the synthesised netlist |
-| setup_slack | at least 0 ns | **-15.51** | | | | flow, slow and fast Liberty, 5% derate |
-| hold_slack | at least 0 ns | 0.106 | | | | flow |
+| setup_slack | at least 0 ns | 0.123 | | | | flow, slow and fast Liberty, 5% derate |
+| hold_slack | at least 0 ns | 0.114 | | | | flow |
 | route_violations | 0 | 0 | | | | flow |
-| sndr_stretch (stretch) | at least 56 dB | 54.83 | 54.46 | 54.00 | 38.16 | model, worst of 10 samples |
-| pd_current (stretch) | at most 1 uA at 125 C | 2.14 | 1.94 | 1.94 | 3.70 | powerdown at 125 C, extracted DAC plus Liberty leakage |
+| sndr_stretch (stretch) | at least 56 dB | 54.93 | 54.90 | 53.87 | 54.44 | model, worst of 10 samples |
+| pd_current (stretch) | at most 1 uA at 125 C | 2.23 | 2.03 | 2.03 | 3.78 | powerdown at 125 C, extracted DAC plus Liberty leakage |
 | full_scale (own) | within 1% of tt | 0.09 | 0.41 | 0.62 | 0.22 | dac_weights, extracted DAC |
 | dac_noise (own) | at most 90 uV | **132.1** | **132.4** | **139.2** | **129.4** | dac_noise, worst of VDAC 0.25 and 0.38 V, estimate from .noise |
 | preamp_gain (own) | at least 5 | 6.94 | 8.36 | 5.88 | 5.09 | preamp_op, 0.06 to 0.44 V, schematic |
 | preamp_margin (own) | at least 0 mV | 94.1 | 15.4 | 59.1 | 11.3 | preamp_op, 0.06 to 0.44 V, schematic |
 
-Bold figures miss their limit and stand in `signoff/pending` with their reasons, and the run ended SIGNOFF OPEN. The model's best samples gave 55.80 dB (tt), 55.56 (ss_cold), 54.90 (ss_hot) and 55.45 (ff_hot), and weight errors from 0.09 LSB. The drawn DAC's own configuration (`signoff/dac.toml`) ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, the project's extraction accepted (187 devices, 4627 of Magic's 4636 fF), settle met at every corner, and the fault dac_layout_via caught by LVS. The faults dac_weight_slip, engine_shift and cs_unit_slip were caught. The power splits into 437 uW in the transistors and 214 uW in the routed logic (48 uW of it in the clock tree). In the calibrate run the engine measured w7 to w11 as 56, 100.5, 178.5, 318 and 566 LSB at N = 1 (half-LSB steps) and an offset of -8.5 LSB. function_tt rose from 0.71 LSB in the previous clean-clone run (commit 5b72be0) to 0.90 LSB, because the power-on wake after reset now lasts the register's 17 cycles in place of 14, which moves the bias's state when the calibration starts, and at N = 1 a weight moves by whole half-LSB steps.
+Bold figures miss their limit and stand in `signoff/pending` with their reasons, and the run ended SIGNOFF OPEN. The model's best samples gave 55.57 dB (tt), 55.84 (ss_cold), 54.76 (ss_hot) and 55.36 (ff_hot), and weight errors from 0.06 LSB. The drawn DAC's own configuration (`signoff/dac.toml`) ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, the project's extraction accepted (187 devices, 4627 of Magic's 4636 fF), settle met at every corner, and the fault dac_layout_via caught by LVS. The faults dac_weight_slip, engine_shift and cs_unit_slip were caught. The power splits into 437 uW in the transistors and 147 uW in the routed logic (33 uW of it in the clock network). The logic bench's noiseless calibrations keep 0.35 LSB after scaling (0.59 LSB with the earlier dither).
 
 ## Block diagram
 
@@ -121,6 +121,7 @@ make demo       # power-on calibration and six DC inputs of the model around the
 make demo-transistors  # power-on calibration at N = 1 and six DC inputs on transistors at typical
 make test       # pytest, then signoff run on every configuration in signoff/
 make crossings  # each block's shortest benches at the crossings of the specification's ranges (outside CI)
+make model-runs # the model's temperature swap and noise budget (doc/model_runs.rst, about 12 minutes, outside CI)
 make plots      # the datasheet's pictures in doc/ (about half an hour, for the wake and power runs)
 ```
 
@@ -155,15 +156,15 @@ Benches are plain ngspice decks, or Python command benches that write decks arou
 
 ## Simulation time
 
-The clean-clone run above took 91 minutes of wall time on 8 cores and 578 CPU minutes. The build took about 15 minutes, 13 of them the OpenROAD flow of the logic on two threads, and the sign-off 76 minutes (68 for the rows, 8 for the planted faults). The longest single run was the calibrate bench (26 minutes), which signoff starts first because function_tt is the first row. The other whole-converter runs took 23 minutes (top_weight), 15 to 16 minutes (convert, wake) and 11 minutes (power). A model bench run takes 2 to 2.5 minutes with eight runs sharing the machine, most of it the comparator offset runs, and its 40 runs cost about 90 CPU minutes. The comparator bench takes about 2 minutes a seed, so its 80 runs are the largest block of CPU time after the whole-converter runs. The previous clean-clone run, without the model, the logic bench and the flow, took 61 minutes.
+The clean-clone run above took 77 minutes of wall time on 8 cores. The build and the drawn DAC's configuration took about 19 minutes, 13 of them the OpenROAD flow of the logic on two threads, the rows of `signoff/tidycal_sar.toml` 55 minutes and its planted faults 6 minutes. CPU time was not measured in this run; the previous clean-clone run (commit d26acd5, 91 minutes) took 578 CPU minutes, with the calibrate bench (26 minutes) as its longest single run, which signoff starts first because function_tt is the first row. The other whole-converter runs take 23 minutes (top_weight), 15 to 16 minutes (convert, wake) and 11 minutes (power). A model bench run takes 2 to 3 minutes with eight runs sharing the machine, most of it the comparator offset runs, and its 40 runs cost about 100 CPU minutes. The comparator bench takes about 2 minutes a seed, so its 80 runs are the largest block of CPU time after the whole-converter runs.
 
 ## Limitations
 
 - The wake takes 1.58 us at ss_hot against 1.5 us, because the reference returns from the kick of the release with a time constant of about 0.33 us there, and 82% of its gate area is the wake replica. The attempts and their figures are in `doc/failures/bias_wake_reference_recovery.rst`. The row stands as out of reach with this wake scheme.
 - The DAC node's noise is 129 to 139 uV against its 90 uV budget (dac_noise, extracted DAC). The DAC alone on noiseless vbp and vcp gives 108.7 uV at tt and 121.7 uV at ss_hot, white noise of its sources and RL (`doc/failures/dac_node_noise_own.rst`). The row stands as out of reach with this DAC.
-- The converting power is about 651 uW at tt with the routed logic (437 uW in the transistors, 214 uW in the logic, 48 uW of it in the clock tree). The synthesised netlist without a tree gave 142 uW, which is what the power row saw before the flow existed (583 uW).
-- The routed logic misses setup by 15.5 ns at the slow corner on dac_b, whose calibration sample code is a combinational search of 16 ns (`doc/failures/flow_dac_code_path.rst`). The cosimulation gives the logic no delay, so the transistor benches do not see it. Hold and routing are clean.
-- The model misses SNDR at one ff_hot sample (38.2 dB). Its settling run takes the preamp's gain from a single run with the held sample 10 LSB above the DAC level, and that sample's comparator offset (about -4 mV) nearly cancels the 2.9 mV, so the gain read 0.28 in place of about 7.5 and the settling figure came out at 12.6 ns, which the model applies to every step. The gain must come from two levels or an offset-corrected sample. The model also misses weight recovery at one ss_cold sample (0.533 LSB), and it differs from the transistors' DC codes by up to 29 LSB at tt, because the transistors' codes run 3.3% steeper than the model's. The model's design runs across temperature and its noise budget table are not built.
+- The model's SNDR falls to 53.87 dB at ss_hot sample 3 (53.87 to 54.76 dB over the ten samples at ss_hot, 54.44 dB or more elsewhere). At ss_hot the DAC node's noise takes 117 uV of the model's 181 uV where its budget is 90 uV (`doc/model_runs.rst`), so the sample's weight errors and offset bow decide whether it clears 54 dB.
+- The noiseless model differs from the transistors' DC codes by 4 to 14 LSB. The held sample moves during the first decisions by a charge that depends on its distance from the first trial, 3.9% of the input at tt, and the model's offset run, with the DAC at each level, sees 2.5% of it (`doc/failures/model_held_sample_kick.rst`).
+- Weights captured at one end of the temperature range and used at the other gave 54.38 dB at worst in the model's temperature swap (mismatch sample 2, ss_cold to ss_hot), because mismatch lets the weights of one die drift against each other. A full calibration after a large change of temperature is advised (`doc/model_runs.rst`).
 - Without noise the calibration resolves a weight to 0.35 LSB after scaling in the logic bench (0.59 LSB with the earlier dither of quarter-LSB steps, `doc/failures/logic_dither_half_lsb.rst` and `doc/failures/calibration_lower_bit_mismatch.rst`).
 - The comparator's noise meets its 100 uV row with 93 uV at ff_hot and 0.1 V, above the 80 uV design target.
 - At the crossings ff_hot_low and ff_hot_slow_passives the preamp's gain at 0.06 V falls to 4.92 to 4.95, and at ss_cold_fast_passives the DAC's highest X node reaches 0.589 V (`doc/crossings.rst`). A preamp that mended both crossings slowed the wake at ss_hot from 1.58 to 2.08 us and was set aside (`doc/failures/preamp_crossing_level.rst`).
