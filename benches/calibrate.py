@@ -13,6 +13,7 @@ def body():
     stimulus = Stimulus()
     converter.power_on(stimulus, [(ADDR_CONTROL, converter.control_word(MODE_FULL, COUNT_LOG2))])
     stimulus.hold(1, cal=0)
+    # one cycle more for the third sampling cycle of the first weight sample
     ready_cycle = len(stimulus.cycles) + 8 + CALIBRATION_CYCLES * (1 << COUNT_LOG2) + 1
     points, windows, stop = bench.dc_schedule(stimulus, ready_cycle + 2)
 
