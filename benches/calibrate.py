@@ -1,6 +1,6 @@
 """tidycal_sar power-on calibration, then six DC inputs through the engine's own correction, on transistors."""
 
-from tidycal import bench, converter, measure
+from tidycal import bench, converter
 from tidycal.converter import ADDR_CONTROL, MODE_FULL, Stimulus
 
 COUNT_LOG2 = 0
@@ -25,8 +25,8 @@ def body():
     codes = bench.window_codes(bench.timed_codes(result, folder), windows)
     inputs = [volts for _, _, volts in windows]
 
-    values = {"dc_error_lsb": measure.endpoint_error(inputs, codes),
-              "offset_lsb": calibration["offset"] / converter.WEIGHT_SCALE}
+    values = bench.dc_figures(inputs, codes)
+    values |= {"offset_lsb": calibration["offset"] / converter.WEIGHT_SCALE}
     values |= {f"w{k}_lsb": calibration[k] / converter.WEIGHT_SCALE for k in range(7, 12)}
     values |= {f"code{index}": code for index, code in enumerate(codes)}
     bench.report(values)

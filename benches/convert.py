@@ -1,6 +1,6 @@
 """tidycal_sar six DC inputs on transistors, with the DAC block's weights and a captured offset."""
 
-from tidycal import bench, converter, dacsim, measure, model
+from tidycal import bench, converter, dacsim, model
 
 COUNT_LOG2 = 0
 
@@ -27,11 +27,11 @@ def body():
                                                     weights / converter.FULL_SCALE_LSB * full_scale, offsets,
                                                     registers, inputs)
 
-    values = {"dc_error_lsb": measure.endpoint_error(inputs, codes),
-              "model_difference_lsb": model.largest_difference(model_codes, codes),
-              "offset_lsb": result.calibration[-1]["offset"] / converter.WEIGHT_SCALE,
-              "model_offset_lsb": model_calibration["offset"] / converter.WEIGHT_SCALE,
-              "pedestal_v": pedestal, "dac_full_scale_lsb": full_scale}
+    values = bench.dc_figures(inputs, codes)
+    values |= {"model_difference_lsb": model.largest_difference(model_codes, codes),
+               "offset_lsb": result.calibration[-1]["offset"] / converter.WEIGHT_SCALE,
+               "model_offset_lsb": model_calibration["offset"] / converter.WEIGHT_SCALE,
+               "pedestal_v": pedestal, "dac_full_scale_lsb": full_scale}
     values |= {f"code{index}": code for index, code in enumerate(codes)}
     values |= {f"model_code{index}": code for index, code in enumerate(model_codes)}
     bench.report(values)

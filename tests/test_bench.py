@@ -87,3 +87,30 @@ def test_a_missing_or_garbled_record_fails(tmp_path):
     (tmp_path / "digital.txt").write_text("0 0 0\n1e-9 0 garbled\n")
     with pytest.raises(SimulationError):
         bench.check_ready(tmp_path, READY)
+
+
+def test_dc_figures_give_the_end_codes_and_the_error_in_input_lsb():
+    inputs = list(bench.DC_INPUTS)
+    codes = [0.9 * (volts - 0.09) / converter.LSB for volts in inputs]
+    codes[2] += 0.45
+    values = bench.dc_figures(inputs, codes)
+    assert values["dout_0v1"] == round(codes[0] * 4)
+    assert values["dout_0v4"] == round(codes[-1] * 4)
+    assert values["dout_0v1"] < values["dout_0v4"]
+    assert values["dc_error_lsb"] == pytest.approx(0.5)
+
+
+def test_dc_figures_fit_no_line_through_a_clamped_code(capsys):
+    inputs = list(bench.DC_INPUTS)
+    for end, clamp in ((-1, 4095 / 4), (0, 0.0)):
+        codes = [20 + 0.9 * (volts - 0.1) / converter.LSB for volts in inputs]
+        codes[end] = clamp
+        values = bench.dc_figures(inputs, codes)
+        assert "dc_error_lsb" not in values
+        assert values["dout_0v4" if end else "dout_0v1"] == round(clamp * 4)
+        assert capsys.readouterr().out.endswith(f"clamp at {inputs[end]} V\n")
+
+
+def test_dc_figures_need_the_ends_of_the_range():
+    with pytest.raises(SimulationError, match="0.1 V"):
+        bench.dc_figures([0.115, 0.2, 0.385], [50.0, 340.0, 970.0])

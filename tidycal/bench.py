@@ -8,10 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from tidycal import converter
+from tidycal import converter, measure
 from tidycal.converter import PERIOD, SimulationError
 
-DC_INPUTS = (0.115, 0.170, 0.2234, 0.2766, 0.330, 0.385)
+DC_INPUTS = (0.100, 0.160, 0.2234, 0.2766, 0.340, 0.400)
+DOUT_CLAMPS = (0, 4095)
 CONVERSION_CYCLES = 14
 HOLD_BEFORE_DVALID = 12
 TRACK_CYCLES = 2
@@ -87,6 +88,23 @@ def window_codes(timed, windows, settle_cycles=3):
             raise SimulationError(f"no conversion fell inside the window at {volts} V")
         means.append(np.mean(inside) / 4)
     return np.array(means)
+
+
+def dc_figures(inputs, codes):
+    """DOUT at both ends of the input range and the endpoint error in LSB of the input.
+
+    A code on a clamp is no conversion result, so no line is fitted and dc_error_lsb is left unprinted,
+    which fails its row."""
+    if inputs[0] != 0.1 or inputs[-1] != 0.4:
+        raise SimulationError("the DC inputs must start at 0.1 V and end at 0.4 V")
+    dout = [round(code * 4) for code in codes]
+    values = {"dout_0v1": dout[0], "dout_0v4": dout[-1]}
+    clamped = [f"{volts} V" for volts, code in zip(inputs, dout) if code in DOUT_CLAMPS]
+    if clamped:
+        print(f"no endpoint fit, DOUT sits on a clamp at {', '.join(clamped)}")
+    else:
+        values["dc_error_lsb"] = measure.endpoint_error(inputs, codes, converter.LSB)
+    return values
 
 
 def calibration_start(stimulus):
