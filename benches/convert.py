@@ -28,7 +28,7 @@ def body():
                                                     registers, inputs)
 
     values = bench.dc_figures(inputs, codes)
-    values |= {"model_difference_lsb": model.largest_difference(model_codes, codes),
+    values |= {"model_difference_lsb": model.largest_difference(model_codes, codes) / converter.OUTPUT_GAIN,
                "offset_lsb": result.calibration[-1]["offset"] / converter.WEIGHT_SCALE,
                "model_offset_lsb": model_calibration["offset"] / converter.WEIGHT_SCALE,
                "pedestal_v": pedestal, "dac_full_scale_lsb": full_scale}

@@ -5,6 +5,9 @@ module logic_bench;
     localparam real PERIOD     = 35.714;
     localparam real LSB        = 0.3 / 1024;
     localparam real FULL_SCALE = 1295.7;
+    // the correction's gain, and the DAC level of DOUT 0 over the model's pedestal of 205 LSB
+    localparam real GAIN       = 29.0 / 32.0;
+    localparam real ZERO       = (205.0 + 83.25 / GAIN) * LSB;
     localparam int  COUNT      = 32;
     // the first weight sample after the offset capture takes a third sampling cycle
     localparam int  CAL_CYCLES = 158 * COUNT + 1;
@@ -326,7 +329,7 @@ module logic_bench;
     task automatic range_case();
         longint taken;
         int     code, last, drops, wrong_below, wrong_above, code_bottom, code_top;
-        real    carried;
+        real    carried, expected;
         set_analog(MOVED, 3.0);
         power_on();
         calibrate(taken);
@@ -342,31 +345,35 @@ module logic_bench;
             convert(vin, code);
             if (code < last - 32)
                 drops++;
-            if (vin <= 0.095 && code != 0)
+            if (vin <= 0.082 && code != 0)
                 wrong_below++;
-            if (vin >= 0.42 && code != 4095)
+            if (vin >= 0.422 && code != 4095)
                 wrong_above++;
             last = code;
         end
         verdict("dout_saturation_sweep", drops == 0 && wrong_below == 0 && wrong_above == 0,
-                $sformatf("0 to 0.5 V in 2 mV steps: %0d drops of more than 8 LSB, %0d codes not 0 up to 0.095 V, %0d not 4095 from 0.42 V",
+                $sformatf("0 to 0.5 V in 2 mV steps: %0d drops of more than 8 LSB, %0d codes not 0 up to 0.082 V, %0d not 4095 from 0.422 V",
                           drops, wrong_below, wrong_above));
 
-        // The ends of the range err by the offset's mean residue (under 1 LSB) and DOUT's rounding
-        // (1/8 LSB) at the bottom, and at the top also by the measured weights' errors.
+        // The ends of the range err by the offset's mean residue (under 1 LSB), DOUT's rounding (1/8 LSB)
+        // and the gain's two truncated shifts (1/8 LSB) at the bottom, and at the top also by the measured
+        // weights' errors.
+        expected = GAIN * (0.1 - ZERO) / LSB;
         convert(0.1, code_bottom);
-        verdict("dout_bottom_end", code_bottom >= 0 && code_bottom <= 5,
-                $sformatf("0.1 V gives %0d (%.2f LSB), within 0 to 1.25 LSB", code_bottom, code_bottom / 4.0));
-        carried = 1.0 + 0.125;
+        verdict("dout_bottom_end", absolute(code_bottom / 4.0 - expected) <= 1.25,
+                $sformatf("0.1 V gives %0d (%.2f LSB) against %.2f LSB within 1.25", code_bottom, code_bottom / 4.0,
+                          expected));
+        carried = 1.0 + 0.25;
         for (int k = 7; k < 12; k++) begin
             logic [15:0] value;
             read(4'(k - 4), value);
             carried += absolute(value / 16.0 - MOVED[k]);
         end
-        convert(0.398, code_top);
-        verdict("dout_top_end", absolute(code_top / 4.0 - (0.398 - 0.1) / LSB) <= carried,
-                $sformatf("0.398 V gives %0d (%.2f LSB) against %.2f LSB within %.2f", code_top, code_top / 4.0,
-                          (0.398 - 0.1) / LSB, carried));
+        expected = GAIN * (0.4 - ZERO) / LSB;
+        convert(0.4, code_top);
+        verdict("dout_top_end", absolute(code_top / 4.0 - expected) <= carried,
+                $sformatf("0.4 V gives %0d (%.2f LSB) against %.2f LSB within %.2f", code_top, code_top / 4.0,
+                          expected, carried));
 
         // the correction's own ends: offset register at its extremes
         write(ADDR_OFFSET, 16'h7fff);

@@ -36,11 +36,15 @@ def body():
         raise converter.SimulationError("no code came after the wake")
     reference = np.mean(before[-CODES_BEFORE:])
 
-    # a code is valid within 1 LSB of the conversions of the same input before power-down
+    # A code is valid within 1 LSB of the conversions of the same input before power-down. DOUT steps by
+    # 29/32 of an LSB of the DAC, so the distance is taken in LSB of the DAC.
+    def error(code):
+        return abs(code - reference) / converter.OUTPUT_GAIN
+
     for time, code in after:
-        if abs(code - reference) <= 1:
+        if error(code) <= 1:
             bench.report({"wake_us": (time - release) * 1e6, "first_code_lsb": after[0][1],
-                          "reference_code_lsb": reference, "first_error_lsb": abs(after[0][1] - reference)})
+                          "reference_code_lsb": reference, "first_error_lsb": error(after[0][1])})
             return
     raise converter.SimulationError(f"no code after the wake came within 1 LSB of {reference:.2f} LSB")
 

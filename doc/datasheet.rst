@@ -28,7 +28,8 @@ real-number model (``model/tidycal_model.sv``) and the sign-off configuration of
    * - Conversion rate
      - 2 MS/s, 14 clock cycles at 28 MHz (2 to sample, 12 to decide)
    * - Input range
-     - 0.1 to 0.4 V, 1 LSB = 293 uV, from a source of 1 kohm or less
+     - 0.1 to 0.4 V, 1 LSB = 293 uV, from a source of 1 kohm or less. Both ends convert clear of the
+       clamps at every corner (see "Transfer").
    * - Supply
      - 1.08 to 1.32 V, -40 to 125 C
    * - Bias
@@ -98,7 +99,7 @@ Ports
      - Register read data
    * - DOUT[11:0]
      - out
-     - Result over 0.1 to 0.4 V with 2 fractional bits, saturated at 0 and 4095. DOUT[11:2] is the 10-bit
+     - Result with 2 fractional bits, saturated at 0 and 4095 (see "Transfer"). DOUT[11:2] is the 10-bit
        code.
    * - DVALID
      - out
@@ -163,12 +164,56 @@ already holds the first trial. The hold edge is the rising edge that starts cycl
 turns on with it. In cycles 2 to 13 the logic sets a trial on the rising edge, the DAC and preamp settle
 during the high phase, the latch fires on the falling edge and the logic takes its decision on the next
 rising edge. Each trial of bits 4 to 11 carries a guard of about half that bit's redundancy, so an
-under-settled trial errs toward a reject, which the lower bits correct. DOUT is the sum of the weights of
-the kept bits plus the offset, less a constant, and DVALID strobes for one cycle.
+under-settled trial errs toward a reject, which the lower bits correct. DOUT is 29/32 of the sum of the
+weights of the kept bits plus the offset, less 83.25 LSB, and DVALID strobes for one cycle. Its 1024 LSB
+span the DAC levels 0.0870 to 0.4180 V. The held sample runs about 3.5% steeper than VIN, so the scale
+leaves room beyond both ends of the input range.
 
 .. figure:: timing_conversion.png
 
    One conversion (model around the RTL, ``make datasheet-plots``).
+
+Transfer
+~~~~~~~~
+
+The correction makes DOUT, in LSB, 29/32 of the sum of the kept weights and the offset (both in LSB of
+the DAC, 293 uV) less 83.25. DOUT 0 then lies at a DAC level of 0.0870 V and the top code at 0.4180 V.
+Referred to VIN, the held sample's move adds about 3.5% of gain, and the offset capture at 0.172 V sets
+where the line lies. The table gives the transfer on transistors with the extracted DAC, from DOUT at
+0.1 and 0.4 V in the convert bench (``signoff sim signoff/tidycal_sar.toml convert --corner CORNER`` on
+the tree of this release).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DOUT at 0.1 V (LSB)
+     - DOUT at 0.4 V (LSB)
+     - Gain (LSB a 293 uV step of VIN)
+     - VIN at DOUT 0 and 4095
+   * - tt
+     - 34.50
+     - 992.75
+     - 0.936
+     - 0.0892 to 0.4097 V
+   * - ss_cold
+     - 34.50
+     - 992.75
+     - 0.936
+     - 0.0892 to 0.4097 V
+   * - ss_hot
+     - 36.75
+     - 997.75
+     - 0.938
+     - 0.0885 to 0.4081 V
+   * - ff_hot
+     - 26.50
+     - 990.00
+     - 0.941
+     - 0.0917 to 0.4105 V
+
+The 10-bit code DOUT[11:2] steps by 311 to 313 uV of input, so 0.1 to 0.4 V uses about 960 of its 1024
+codes. The endpoint error of the DC inputs is given in LSB of the DAC (row dc_error).
 
 Calibration
 ~~~~~~~~~~~

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it and reported faults they could show.
 A second review of the plan added cases S1 to S5. The first cut's runs at typical were then read as a
-design review reads them, which gave cases F1 to F8, and a review of the revised plan added V1 to V6. Each row names the failing case, its severity, the fix
+design review reads them, which gave cases F1 to F8, and a review of the revised plan added V1 to V6. Case H1 came
+from transistor runs at the ends of the input range. Each row names the failing case, its severity, the fix
 taken and the test or run that covers it. A run that has not been made yet is said to be pending, and
 stands in ``signoff/pending``.
 
@@ -200,3 +201,8 @@ stands in ``signoff/pending``.
      - minor
      - The preamp's pole stays at or above 32 MHz at ss_hot.
      - ``trial_settle`` for bits 3, 4, 5 and 10 at ss_hot (design bench).
+   * - H1
+     - 0.1 and 0.4 V read DOUT 0 and 4095, as the held sample's 3.5% gain left DOUT no room.
+     - blocking
+     - Correction gain 29/32 and C0 of 83.25 LSB, so DOUT spans 0.087 to 0.418 V at the DAC.
+     - Rows ``range_bottom``, ``range_top``, ``dc_error``.

@@ -4,6 +4,9 @@ module logic_activity;
     localparam real PERIOD = 35.714;
     localparam real LSB = 0.3 / 1024;
     localparam real PEDESTAL = 0.060;
+    // the correction's gain, and the DAC level of DOUT 0
+    localparam real GAIN = 29.0 / 32.0;
+    localparam real ZERO = PEDESTAL + 83.25 / GAIN * LSB;
     localparam int CONVERSIONS = 100;
 
 
@@ -48,7 +51,7 @@ module logic_activity;
     real worst = 0, error;
     always @(posedge clk)
         if (dvalid) begin
-            error = dout / 4.0 - (converted - 0.1) / LSB;
+            error = dout / 4.0 - GAIN * (converted - ZERO) / LSB;
             if (error < 0)
                 error = -error;
             if (error > worst)

@@ -25,8 +25,9 @@ package tidycal_pkg;
 
     localparam logic [11:0] FIRST_TRIAL = 12'h800 | 12'h0a6;
 
-    // (0.1 V - pedestal) / LSB in LSB/16
-    localparam logic [15:0] C0 = 16'd2181;
+    // DOUT = 29/32 (sum + offset) - C0, so its 1024 LSB span the DAC levels 0.0870 to 0.4180 V. The held
+    // sample runs about 3.5% steeper than VIN, and the ends of the input range need room beyond that.
+    localparam logic [15:0] C0 = 16'd1332;
 
     // offset capture samples code Z and converts it with bit 10 forced on
     localparam logic [11:0] CODE_Z        = 12'h488;

@@ -89,10 +89,11 @@ def test_a_missing_or_garbled_record_fails(tmp_path):
         bench.check_ready(tmp_path, READY)
 
 
-def test_dc_figures_give_the_end_codes_and_the_error_in_input_lsb():
+def test_dc_figures_give_the_end_codes_and_the_error_in_dac_lsb():
     inputs = list(bench.DC_INPUTS)
     codes = [0.9 * (volts - 0.09) / converter.LSB for volts in inputs]
-    codes[2] += 0.45
+    # half an LSB of the DAC is a little less than half a code
+    codes[2] += 0.5 * converter.OUTPUT_GAIN
     values = bench.dc_figures(inputs, codes)
     assert values["dout_0v1"] == round(codes[0] * 4)
     assert values["dout_0v4"] == round(codes[-1] * 4)

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -77,3 +78,21 @@ def test_unknown_outputs_are_read_and_required():
         logic.unknown_outputs("logic_reset unknown output bit 4\n")
     with pytest.raises(SimulationError):
         logic.unknown_outputs("logic_reset unknown_outputs 0 checks 0\n")
+
+
+def test_the_correction_constants_agree_with_the_rtl_and_its_benches():
+    from tidycal.converter import OUTPUT_GAIN, OUTPUT_OFFSET_LSB
+    root = Path(__file__).parent.parent
+    package = (root / "rtl" / "tidycal_pkg.sv").read_text()
+    assert int(re.search(r"C0 = 16'd(\d+);", package).group(1)) == OUTPUT_OFFSET_LSB * 16
+
+    correction = re.search(r"corrected = (\w+) (.*) - \$signed\(19'\(C0\)\)", (root / "rtl" / "tidycal_logic.sv").read_text())
+    shifts = re.findall(rf"([+-]) \({correction.group(1)} >>> (\d+)\)", correction.group(2))
+    assert len(shifts) == 2
+    assert 1 + sum((1 if sign == "+" else -1) / 2 ** int(shift) for sign, shift in shifts) == OUTPUT_GAIN
+
+    for bench in ("benches/logic_bench.sv", "flow/logic_activity.sv"):
+        text = (root / bench).read_text()
+        numerator, denominator = re.search(r"GAIN\s*=\s*([\d.]+) / ([\d.]+);", text).groups()
+        assert float(numerator) / float(denominator) == OUTPUT_GAIN
+        assert f"{OUTPUT_OFFSET_LSB} / GAIN" in text

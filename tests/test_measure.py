@@ -65,29 +65,6 @@ def test_endpoint_error_ignores_gain_and_offset():
     assert endpoint_error(inputs, codes) == pytest.approx(2.0)
 
 
-def test_endpoint_error_in_input_lsb_divides_by_the_slope():
-    lsb = 0.3 / 1024
-    inputs = np.linspace(0.1, 0.4, 6)
-    codes = 0.9 * (inputs - 0.09) / lsb
-    codes[3] += 1.8
-    # 1.8 codes on a line of 0.9 codes a step are 2 LSB of the input
-    assert endpoint_error(inputs, codes, lsb) == pytest.approx(2.0)
-    assert endpoint_error(inputs, codes) == pytest.approx(1.8)
-    steep = 2.0 * (inputs - 0.09) / lsb
-    steep[1] -= 1.0
-    assert endpoint_error(inputs, steep, lsb) == pytest.approx(0.5)
-
-
-def test_endpoint_error_in_input_lsb_needs_a_rising_line():
-    inputs = np.linspace(0.1, 0.4, 6)
-    with pytest.raises(MeasurementError, match="rise"):
-        endpoint_error(inputs, 100 - 1000 * inputs, 0.3 / 1024)
-    with pytest.raises(MeasurementError, match="rise"):
-        endpoint_error(inputs, np.full(6, 4095.0), 0.3 / 1024)
-    with pytest.raises(MeasurementError, match="LSB"):
-        endpoint_error(inputs, 1000 * inputs, 0.0)
-
-
 def test_endpoint_error_rejects_missing_or_garbled_input():
     with pytest.raises(MeasurementError):
         endpoint_error([0.1, 0.2, 0.3], [1, 2])

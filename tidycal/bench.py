@@ -91,10 +91,11 @@ def window_codes(timed, windows, settle_cycles=3):
 
 
 def dc_figures(inputs, codes):
-    """DOUT at both ends of the input range and the endpoint error in LSB of the input.
+    """DOUT at both ends of the input range and the endpoint error in LSB of the DAC.
 
-    A code on a clamp is no conversion result, so no line is fitted and dc_error_lsb is left unprinted,
-    which fails its row."""
+    DOUT steps by OUTPUT_GAIN of an LSB of the DAC, so the error in codes is divided by it. A code on a
+    clamp is no conversion result, so no line is fitted and dc_error_lsb is left unprinted, which fails
+    its row."""
     if inputs[0] != 0.1 or inputs[-1] != 0.4:
         raise SimulationError("the DC inputs must start at 0.1 V and end at 0.4 V")
     dout = [round(code * 4) for code in codes]
@@ -103,7 +104,7 @@ def dc_figures(inputs, codes):
     if clamped:
         print(f"no endpoint fit, DOUT sits on a clamp at {', '.join(clamped)}")
     else:
-        values["dc_error_lsb"] = measure.endpoint_error(inputs, codes, converter.LSB)
+        values["dc_error_lsb"] = measure.endpoint_error(inputs, codes) / converter.OUTPUT_GAIN
     return values
 
 

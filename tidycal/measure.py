@@ -50,10 +50,8 @@ def sine_fit_sndr(samples, frequency, sample_rate):
     return float(20 * np.log10(signal_rms / error_rms))
 
 
-def endpoint_error(inputs, codes, lsb=None):
-    """Largest distance of any code from the line through the first and the last.
-
-    In code units, or with lsb given, in LSB of the input: the distance divided by the line's slope."""
+def endpoint_error(inputs, codes):
+    """Largest distance of any code from the line through the first and the last, in code units."""
     inputs = _as_record(inputs, "inputs")
     codes = _as_record(codes, "codes", inputs.size)
     if inputs.size < 3:
@@ -62,14 +60,7 @@ def endpoint_error(inputs, codes, lsb=None):
         raise MeasurementError("the first and last inputs are equal, so no line fits them")
     slope = (codes[-1] - codes[0]) / (inputs[-1] - inputs[0])
     line = codes[0] + slope * (inputs - inputs[0])
-    error = float(np.max(np.abs(codes - line)))
-    if lsb is None:
-        return error
-    if not lsb > 0:
-        raise MeasurementError("the LSB must be positive")
-    if not slope > 0:
-        raise MeasurementError("the codes must rise with the input for an error in input LSB")
-    return error / slope / lsb
+    return float(np.max(np.abs(codes - line)))
 
 
 def settling_time(time, values, start, tolerance):

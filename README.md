@@ -64,7 +64,7 @@ Bold figures miss their limit and stand in `signoff/pending` with their reasons.
 | logic | `rtl/tidycal_logic.sv`, `rtl/tidycal_pkg.sv`, `rtl/tidycal_clock_gate.sv` | Sequencer with guarded trials, calibration engine, correction, register port. The DAC code is registered from the next state. The code and running sum, the cycle counter, DOUT, the register file and the calibration registers take their clocks through sg13g2_lgcp_1 gates. |
 | model | `model/tidycal_model.sv` | Real-number model of the analog blocks: the held sample with its kT/C noise and droop, the DAC as the pedestal plus the weights of the bits on with a slow gain noise and a white node noise, and the comparator with an offset that depends on the input, Gaussian noise and the trial's settling at the latch edge |
 
-The designed weights of bits 0 to 6 are whole numbers of half-LSB units (1, 1.5, 3, 5.5, 10, 18 and 32 LSB), and the correction uses exactly these values. Bits 7 to 11 (nominally 56.5, 101, 179.5, 319.5 and 568.5 LSB) are measured.
+The designed weights of bits 0 to 6 are whole numbers of half-LSB units (1, 1.5, 3, 5.5, 10, 18 and 32 LSB), and the correction uses exactly these values. Bits 7 to 11 (nominally 56.5, 101, 179.5, 319.5 and 568.5 LSB) are measured. The correction scales the sum and offset by 29/32 before it subtracts 83.25 LSB, because the held sample runs about 3.5% steeper than VIN and the ends of the input range need room beyond that (`doc/failures/dout_range_ends.rst`). Weights and offset stay in LSB of the DAC.
 
 ## Ports
 
@@ -79,7 +79,7 @@ The designed weights of bits 0 to 6 are whole numbers of half-LSB units (1, 1.5,
 | CAL | in | A calibration starts when CAL falls. While CAL is high the converter idles, so registers can be written first. |
 | REG_ADDR[3:0], REG_WDATA[15:0], REG_WE | in | Register port |
 | REG_RDATA[15:0] | out | Register read data |
-| DOUT[11:0] | out | Result over 0.1 to 0.4 V with 2 fractional bits, saturated at 0 and 4095. DOUT[11:2] is the 10-bit code. |
+| DOUT[11:0] | out | Result with 2 fractional bits, saturated at 0 and 4095: 29/32 of the kept weights' sum and the offset, less 83.25 LSB, so its 1024 LSB span the DAC levels 0.0870 to 0.4180 V and the input range 0.1 to 0.4 V stays clear of both clamps. DOUT[11:2] is the 10-bit code. |
 | DVALID | out | One-cycle strobe after each conversion |
 | READY | out | High once a calibration has finished |
 
@@ -139,8 +139,8 @@ Benches are plain ngspice decks, or Python command benches that write decks arou
 | comparator_noise | noise | .noise of the preamp and the latch pair with the real bias, Cs and RL, input-referred, worst of 0.1, 0.25 and 0.4 V (an estimate) |
 | preamp_op | preamp_gain, preamp_margin | Preamp gain, bandwidth and every device's margin to saturation at six inputs from 0.06 to 0.44 V |
 | dac_noise | dac_noise | .noise of bias, DAC and RL from 1 kHz to 50 MHz at VDAC 0.25 and 0.38 V (an estimate) |
-| convert | dc_error, model_agreement | DAC weights from operating points, offset-only calibration at N = 1, one conversion for each of six DC inputs, back to back from READY with each input stepped a quarter cycle after the hold edge of the conversion before its own, and the noiseless model with the same weights and the comparator's offsets from the model's offset run at 0.1, 0.25 and 0.4 V, which captures its own offset, on the same inputs |
-| calibrate | function_tt | Full power-on calibration at N = 1, then six DC inputs through the engine's own correction |
+| convert | dc_error, model_agreement, range_bottom, range_top | DAC weights from operating points, offset-only calibration at N = 1, one conversion for each of six DC inputs from 0.1 to 0.4 V (DOUT at both ends printed), back to back from READY with each input stepped a quarter cycle after the hold edge of the conversion before its own, and the noiseless model with the same weights and the comparator's offsets from the model's offset run at 0.1, 0.25 and 0.4 V, which captures its own offset, on the same inputs |
+| calibrate | function_tt | Full power-on calibration at N = 1, then the six DC inputs through the engine's own correction |
 | top_weight | top_weight | Bits 7 to 10 written from the DAC block's weights and W11 written 16 LSB below the block's bit 11, so an engine that never stores W11 fails the row, then the engine measures bit 11 at N = 4 |
 | wake | wake | The four conversions of 0.2766 V from READY, 30 cycles of power-down, then the first code within 1 LSB of the mean of the four |
 | power | power | Supply current over the six conversions from READY, plus OpenSTA power of the routed logic with its clock tree and parasitics, with the activity of a gate-level Icarus run of 100 conversions |
