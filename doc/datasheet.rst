@@ -39,10 +39,10 @@ real-number model (``model/tidycal_model.sv``) and the sign-off configuration of
    * - Wake from power-down
      - 17-cycle wake count from the release, then one conversion: 1.08 us at tt, ss_cold and ff_hot
    * - SNDR, -1 dBFS near Nyquist
-     - 54.01 to 55.75 dB over 40 model samples at the four corners, 54.4 dB or more outside ss_hot
+     - 54.00 to 55.75 dB over 40 model samples at the four corners, 54.35 dB or more outside ss_hot
        (see "Characterisation")
    * - Power while converting
-     - 580 uW at tt (437 uW analog, 143 uW logic)
+     - 584 uW at tt (437 uW analog, 147 uW logic)
 
 Block diagram
 -------------
@@ -171,7 +171,7 @@ leaves room beyond both ends of the input range.
 
 .. figure:: timing_conversion.png
 
-   One conversion (model around the RTL, ``make datasheet-plots``).
+   One conversion (model around the RTL, ``make plots``).
 
 Transfer
 ~~~~~~~~
@@ -180,8 +180,7 @@ The correction makes DOUT, in LSB, 29/32 of the sum of the kept weights and the 
 the DAC, 293 uV) less 83.25. DOUT 0 then lies at a DAC level of 0.0870 V and the top code at 0.4180 V.
 Referred to VIN, the held sample's move adds about 3.5% of gain, and the offset capture at 0.172 V sets
 where the line lies. The table gives the transfer on transistors with the extracted DAC, from DOUT at
-0.1 and 0.4 V in the convert bench (``signoff sim signoff/tidycal_sar.toml convert --corner CORNER`` on
-the tree of this release).
+0.1 and 0.4 V in the convert bench of the clean-clone run of commit 30fe484.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +242,7 @@ and its DVALID comes 1.08 us after the release with the default count.
 
 .. figure:: timing_wake.png
 
-   Power-down, release and the first conversion (model around the RTL, ``make datasheet-plots``).
+   Power-down, release and the first conversion (model around the RTL, ``make plots``).
 
 Bias current
 ------------
@@ -264,7 +263,7 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
 (1.08 V, 125 C) and ff_hot (1.32 V, 125 C). Rows with samples hold the worst of 20 (transistors) or 10
 (model) mismatch samples.
 
-.. list-table:: Sign-off run of commit cb5bcd2 (clean clone, ``bash .ci/run``)
+.. list-table:: Sign-off run of commit 30fe484 (clean clone, ``bash .ci/run``)
    :header-rows: 1
    :widths: 18 16 9 9 9 9 30
 
@@ -277,17 +276,17 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - Bench, level
    * - function_tt
      - at most 2 LSB
-     - 0.91
+     - 1.27
      -
      -
      -
      - calibrate, transistors
    * - dc_error
      - at most 2 LSB
-     - 0.39
-     - 0.62
-     - 0.51
-     - 0.47
+     - 0.44
+     - 0.44
+     - 0.50
+     - 0.63
      - convert, transistors
    * - top_weight
      - within 1 LSB
@@ -305,7 +304,7 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - wake, transistors
    * - power
      - at most 600 uW
-     - 580
+     - 584
      -
      -
      -
@@ -340,10 +339,10 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - comparator_noise, .noise estimate
    * - sndr
      - at least 54 dB
-     - 54.89
-     - 54.90
-     - 54.01
-     - 54.44
+     - 54.87
+     - 55.00
+     - 54.00
+     - 54.35
      - model, worst of 10 samples
    * - weight_recovery
      - at most 0.5 LSB
@@ -354,10 +353,10 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - model, worst of 10 samples
    * - model_agreement
      - at most 1 LSB
-     - **11.5**
-     - **11**
-     - **14**
-     - **4.5**
+     - **12.1**
+     - **11.6**
+     - **14.6**
+     - **5.5**
      - convert, model against transistors
    * - logic_bench
      - 0 failures
@@ -375,14 +374,14 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - logic, Icarus
    * - setup_slack
      - at least 0 ns
-     - 0.137
+     - 0.142
      -
      -
      -
      - flow, slow and fast
    * - hold_slack
      - at least 0 ns
-     - 0.115
+     - 0.096
      -
      -
      -
@@ -396,18 +395,32 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - flow
    * - sndr_stretch
      - at least 56 dB
-     - 54.89
-     - 54.90
-     - 54.01
-     - 54.44
+     - 54.87
+     - 55.00
+     - 54.00
+     - 54.35
      - model, stretch
    * - pd_current
      - at most 1 uA at 125 C
-     - 2.23
-     - 2.03
-     - 2.03
-     - 3.78
+     - 2.35
+     - 2.17
+     - 2.17
+     - 3.89
      - powerdown, stretch
+   * - range_bottom
+     - DOUT at least 32
+     - 138
+     - 138
+     - 147
+     - 106
+     - convert, DOUT of 0.1 V, project row
+   * - range_top
+     - DOUT at most 4063
+     - 3971
+     - 3971
+     - 3991
+     - 3960
+     - convert, DOUT of 0.4 V, project row
    * - full_scale
      - within 1% of tt
      - 0.09
@@ -437,7 +450,9 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - 11.3
      - preamp_op, project row
 
-Bold figures miss their limit. The transistor rows use the drawn DAC's extraction and every other block's schematic with estimated wire loads. The model rows run the real-number model around the RTL, fed from block runs at the same corner and sample.
+Bold figures miss their limit. dc_error, function_tt and model_agreement are in LSB of the DAC (293 uV
+at the held sample), of which DOUT's LSB is 32/29. The DC inputs are 0.1, 0.16, 0.2234, 0.2766, 0.34 and
+0.4 V. The transistor rows use the drawn DAC's extraction and every other block's schematic with estimated wire loads. The model rows run the real-number model around the RTL, fed from block runs at the same corner and sample.
 
 Plots
 -----
@@ -445,29 +460,29 @@ Plots
 .. figure:: model_spectrum.png
 
    Spectrum of a -1 dBFS sine near Nyquist after the power-on calibration (model at ss_hot without
-   mismatch, its figures from the blocks at ss_hot, the model run of ``make plots`` on commit 067803a).
+   mismatch, its figures from the blocks at ss_hot, the model part of ``make plots`` with the RTL of
+   commit 30fe484): 54.49 dB.
 
 .. figure:: model_sndr.png
 
-   SNDR against input frequency at -1 dBFS and against input level near Nyquist (model at ss_hot,
-   ``make plots`` on commit 067803a). The model has no frequency-dependent term beyond its settling, so
-   the curve against frequency shows the spread of its noise draws (54.18 to 54.33 dB from 11 to 1021
-   cycles in 2048).
+   SNDR against input frequency at -1 dBFS and against input level near Nyquist (model at ss_hot, the
+   same run). The model has no frequency-dependent term beyond its settling, so the curve against
+   frequency shows the spread of its noise draws (54.37 to 54.50 dB from 11 to 1021 cycles in 2048).
 
 .. figure:: model_inl_dnl.png
 
-   INL and DNL of the 10-bit code from a ramp of 16 conversions a code (model at ss_hot, noise included,
-   ``make plots`` on commit 067803a): at most 1.44 LSB and 0.94 LSB.
+   INL and DNL of the 10-bit code from a ramp over DOUT's whole range, 16 conversions a code (model at
+   ss_hot, noise included, the same run): at most 1.47 LSB and 1.24 LSB of the 10-bit code.
 
 .. figure:: power.png
 
    Converting power at tt, split into the transistors and the logic's OpenSTA groups (power bench in the
-   clean-clone run of commit 067803a, transistors with the extracted DAC and the routed logic).
+   clean-clone run of commit 30fe484, transistors with the extracted DAC and the routed logic).
 
 .. figure:: wake.png
 
    Codes of 0.2766 V before a power-down and after the wake (wake bench at tt in the clean-clone run of
-   commit d26acd5, transistors with the extracted DAC).
+   commit 30fe484, transistors with the extracted DAC).
 
 .. figure:: dac_layout.png
 
@@ -482,13 +497,14 @@ Limitations
   constant of about 0.33 us. The first code after the wake is then 3.5 LSB off, and the second is valid.
 - The DAC node's noise is 129 to 139 uV against the 90 uV of the noise budget. The DAC alone gives 109 to
   122 uV, white noise of its sources and RL.
-- The model's SNDR is 54.01 dB at one ss_hot mismatch sample, 0.01 dB above the 54 dB row (54.01 to
-  54.75 dB at ss_hot). The DAC node's noise takes 117 uV of the model's 181 uV there, where its budget is
-  90 uV.
-- The noiseless model's DC codes differ from the transistors' by 4 to 14 LSB, mostly a gain difference,
-  because the held sample moves during the first decisions by 3.9% of the input and the model sees 2.5%
-  of it. The converter on transistors meets its DC error row at every corner.
+- The model's SNDR is 54.0024 dB at one ss_hot mismatch sample, 0.0024 dB above the 54 dB row (54.00
+  to 54.85 dB at ss_hot). The DAC node's noise takes 117 uV of the model's 181 uV there, where its budget
+  is 90 uV.
+- The noiseless model's DC codes differ from the transistors' by 5.5 to 14.6 LSB, mostly a gain
+  difference, because the held sample moves during the first decisions by 3.9% of the input and the
+  model sees 2.5% of it. The converter on transistors meets its DC error row at every corner with DC
+  inputs at both ends of the range (0.44 to 0.63 LSB).
 - Weights captured at one end of the temperature range are used at the other with 54.38 dB at worst in
   the model (a mismatch sample from ss_cold to ss_hot). A full calibration (181 us at N = 32) is advised
   after a large change of temperature.
-- The power-down current is 2.0 to 3.8 uA at 125 C against the 1 uA stretch goal.
+- The power-down current is 2.2 to 3.9 uA at 125 C against the 1 uA stretch goal.

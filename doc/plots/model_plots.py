@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from tidycal import measure, model  # noqa: E402
+from tidycal import converter, measure, model  # noqa: E402
 
 SAMPLE_RATE = 28e6 / 14
 CONVERSIONS = 2048
@@ -108,8 +108,10 @@ def main():
         for level, value in zip(levels, by_level):
             print(f"sndr_{-level:.0f}_dbfs_db = {value:.2f}")
 
-        # INL and DNL of the 10-bit code from a slow ramp, 16 conversions a code
-        ramp = np.linspace(0.1 - 0.002, 0.4 + 0.002, 16 * 1024)
+        # INL and DNL of the 10-bit code from a slow ramp, 16 conversions a code, over DOUT's whole range
+        step = model.LSB / converter.OUTPUT_GAIN
+        zero = model.LSB * figures["pedestal"] + converter.OUTPUT_OFFSET_LSB * step
+        ramp = np.arange(zero - 0.002, zero + 1024 * step + 0.002, step / 16)
         _, codes = model.simulate(folder, executable, "ramp", figures, [], ramp, max_cycles=400000)
         codes = np.array(codes) // 4
         counts = np.bincount(codes, minlength=1024)[1:1023]

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from tidycal.bench import rising_edges  # noqa: E402
-from tidycal.converter import PERIOD  # noqa: E402
+from tidycal.converter import OUTPUT_GAIN, PERIOD  # noqa: E402
 
 
 def power_down_window(stimulus):
@@ -47,7 +47,9 @@ def main():
 
     figure, axis = plt.subplots(figsize=(7, 3.2))
     axis.axvspan(start * 1e6, release * 1e6, color="0.85", label="PD high")
-    axis.axhspan(reference - 1, reference + 1, color="#cfe3ff", label="within 1 LSB of the mean before PD")
+    # 1 LSB of the DAC is 29/32 of a DOUT LSB
+    axis.axhspan(reference - OUTPUT_GAIN, reference + OUTPUT_GAIN, color="#cfe3ff",
+                 label="within 1 LSB of the DAC of the mean before PD")
     axis.plot(np.array(strobes) * 1e6, codes, "o", color="black", markersize=4, label="codes (DVALID)")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("DOUT (LSB)")

@@ -8,35 +8,37 @@ Every analog block has been sized over the four locked corners, and the DAC is d
 
 ## Results
 
-Figures come from `bash .ci/run` in a clean clone of commit cb5bcd2 with an empty HOME, which ended SIGNOFF OPEN: every item that failed stands in `signoff/pending`. Every block except the DAC is simulated from its schematic with estimated wire loads between blocks. The DAC is drawn, and every bench that holds it simulates its extraction (capacitance only, fingers merged per schematic device). The model rows run the real-number model around the RTL, fed at each corner and sample from block runs. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
+Figures come from `bash .ci/run` in a clean clone of commit 30fe484 with an empty HOME, which ended SIGNOFF OPEN: every item that failed stands in `signoff/pending`. Every block except the DAC is simulated from its schematic with estimated wire loads between blocks. The DAC is drawn, and every bench that holds it simulates its extraction (capacitance only, fingers merged per schematic device). The model rows run the real-number model around the RTL, fed at each corner and sample from block runs. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, level |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.91 | | | | calibrate, extracted DAC |
-| dc_error | at most 2 LSB | 0.39 | 0.62 | 0.51 | 0.47 | convert, extracted DAC |
+| function_tt | at most 2 LSB | 1.27 | | | | calibrate, extracted DAC |
+| dc_error | at most 2 LSB | 0.44 | 0.44 | 0.50 | 0.63 | convert, extracted DAC, DC inputs from 0.1 to 0.4 V |
 | top_weight | within 1 LSB | 0.14 | | | | top_weight, extracted DAC |
 | wake | at most 1.5 us | 1.08 | 1.08 | **1.58** | 1.08 | wake, extracted DAC |
-| power | at most 600 uW | 580 | | | | power, extracted DAC plus OpenSTA of the routed logic |
+| power | at most 600 uW | 584 | | | | power, extracted DAC plus OpenSTA of the routed logic |
 | offset | at most 15 mV | 8.33 | 7.83 | 6.47 | 11.27 | comparator, 20 seeds, schematic |
 | redundancy | below 1 LSB | 0.690 | 0.711 | 0.732 | 0.671 | dac_weights, 20 seeds, extracted DAC |
 | settle | at most 15 ns | 10.33 | 12.20 | 12.64 | 8.91 | dac_settle, extracted DAC, in both configurations |
 | noise | at most 100 uV | 65.9 | 51.8 | 83.6 | 92.9 | comparator_noise, worst of 0.1, 0.25 and 0.4 V, estimate from .noise |
-| sndr | at least 54 dB | 54.89 | 54.90 | 54.01 | 54.44 | model, worst of 10 samples |
+| sndr | at least 54 dB | 54.87 | 55.00 | 54.00 | 54.35 | model, worst of 10 samples |
 | weight_recovery | at most 0.5 LSB | 0.388 | 0.457 | 0.375 | 0.327 | model, worst of 10 samples |
-| model_agreement | at most 1 LSB | **11.5** | **11** | **14** | **4.5** | convert, noiseless model against the transistors |
+| model_agreement | at most 1 LSB | **12.1** | **11.6** | **14.6** | **5.5** | convert, noiseless model against the transistors |
 | logic_bench | 0 failures | 0 | | | | logic, 85 cases |
 | reset_unknown | 0 outputs | 0 | | | | logic, Icarus on the synthesised netlist |
-| setup_slack | at least 0 ns | 0.137 | | | | flow, slow and fast Liberty, 5% derate |
-| hold_slack | at least 0 ns | 0.115 | | | | flow |
+| setup_slack | at least 0 ns | 0.142 | | | | flow, slow and fast Liberty, 5% derate |
+| hold_slack | at least 0 ns | 0.096 | | | | flow |
 | route_violations | 0 | 0 | | | | flow |
-| sndr_stretch (stretch) | at least 56 dB | 54.89 | 54.90 | 54.01 | 54.44 | model, worst of 10 samples |
-| pd_current (stretch) | at most 1 uA at 125 C | 2.23 | 2.03 | 2.03 | 3.78 | powerdown at 125 C, extracted DAC plus Liberty leakage |
+| sndr_stretch (stretch) | at least 56 dB | 54.87 | 55.00 | 54.00 | 54.35 | model, worst of 10 samples |
+| pd_current (stretch) | at most 1 uA at 125 C | 2.35 | 2.17 | 2.17 | 3.89 | powerdown at 125 C, extracted DAC plus Liberty leakage |
+| range_bottom (own) | DOUT at least 32 | 138 | 138 | 147 | 106 | convert, DOUT of 0.1 V, extracted DAC |
+| range_top (own) | DOUT at most 4063 | 3971 | 3971 | 3991 | 3960 | convert, DOUT of 0.4 V, extracted DAC |
 | full_scale (own) | within 1% of tt | 0.09 | 0.41 | 0.62 | 0.22 | dac_weights, extracted DAC |
 | dac_noise (own) | at most 90 uV | **132.1** | **132.4** | **139.2** | **129.4** | dac_noise, worst of VDAC 0.25 and 0.38 V, estimate from .noise |
 | preamp_gain (own) | at least 5 | 6.94 | 8.36 | 5.88 | 5.09 | preamp_op, 0.06 to 0.44 V, schematic |
 | preamp_margin (own) | at least 0 mV | 94.1 | 15.4 | 59.1 | 11.3 | preamp_op, 0.06 to 0.44 V, schematic |
 
-Bold figures miss their limit and stand in `signoff/pending` with their reasons. The model's best samples gave 55.60 dB (tt), 55.75 (ss_cold), 54.75 (ss_hot) and 55.36 (ff_hot), and weight errors from 0.09 LSB. The drawn DAC's own configuration (`signoff/dac.toml`) ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, the project's extraction accepted (187 devices, 4627 of Magic's 4636 fF), settle met at every corner, and the fault dac_layout_via caught by LVS. The faults dac_weight_slip (aimed at the redundancy row at tt with two samples), engine_shift and cs_unit_slip were caught in 219 s. The power splits into 437 uW in the transistors and 143 uW in the routed logic. Against the clean-clone run of bcadb6d, sndr moved from 54.85, 54.92 and 53.96 dB to 54.89, 54.90 and 54.01 dB at tt, ss_cold and ss_hot, and weight_recovery at tt and ss_hot from 0.404 and 0.406 to 0.388 and 0.375 LSB, because the model's offset runs now stop a decision once the latch outputs have parted (`doc/failures/comparator_slow_decision.rst`). wake at ss_cold went back to 1.08 us, because the bench again drops the first conversion after READY, which follows the offset capture. Setup and hold slack (0.1329 to 0.1369 ns and 0.1128 to 0.1152 ns) and the logic's power (144 to 143 uW) moved with the routing (`doc/failures/flow_metal2_pin_access.rst`). The comparator's offsets at ss_cold sample 10, where that run gave no value, came from a rerun of one trial (`doc/failures/offset_pending_stop.rst`), and the other 79 seeds needed none. Every other figure is the same as in that run. The logic bench's noiseless calibrations keep 0.35 LSB after scaling.
+Bold figures miss their limit and stand in `signoff/pending` with their reasons. dc_error, function_tt, model_agreement and the wake's 1 LSB are taken in LSB of the DAC (293 uV at the held sample), because DOUT steps by 29/32 of it. The six DC inputs are 0.1, 0.16, 0.2234, 0.2766, 0.34 and 0.4 V, and no code of them sits on a clamp at any corner. The worst sndr sample, ss_hot sample 3, stands 0.0024 dB above its row. The model's best samples gave 55.51 dB (tt), 55.75 (ss_cold), 54.85 (ss_hot) and 55.32 (ff_hot), and weight errors from 0.09 LSB. The drawn DAC's own configuration (`signoff/dac.toml`) ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match of 187 devices and 29 ports, the project's extraction accepted with 4626 fF of wiring, settle met at every corner, and the fault dac_layout_via caught by LVS. The faults dac_weight_slip (aimed at the redundancy row at tt with two samples), engine_shift and cs_unit_slip were caught in 143 s. The power splits into 437 uW in the transistors and 147 uW in the routed logic. The logic bench's noiseless calibrations keep 0.35 LSB after scaling.
 
 ## Block diagram
 
@@ -156,37 +158,38 @@ Benches are plain ngspice decks, or Python command benches that write decks arou
 
 ## Simulation time
 
-The clean-clone run above took 60 minutes of wall time and 429 CPU minutes on 8 cores (`/usr/bin/time` around `bash .ci/run`). Packages and pytest took 0.6 minutes. The OpenROAD flow of the logic took 4.7 minutes, with the cosimulation library and the drawn DAC built beside it, and the drawn DAC's configuration (1.5 minutes) ran beside it too. `signoff/tidycal_sar.toml` took 55 minutes, of which its rows took 51.3 and its three planted faults 3.7. signoff starts runs in row order, so the whole-converter runs start first, and the calibrate run (25.8 minutes) was the longest.
+The clean-clone run above took 29.4 minutes of wall time and 207 CPU minutes on 8 cores (`/usr/bin/time` around `bash .ci/run`). Packages and pytest took 0.2 minutes. The OpenROAD flow of the logic took 1.7 minutes, with the cosimulation library and the drawn DAC built beside it, and the drawn DAC's configuration (0.7 minutes) ran beside it too. `signoff/tidycal_sar.toml` took 27.4 minutes, of which its rows took 25.0 and its three planted faults 2.4. signoff starts runs in row order, so the whole-converter runs start first, and the calibrate run (12.6 minutes) was the longest.
 
 | Bench | Runs | Minutes, summed | Longest run, minutes | CPU s a clock cycle |
 |---|---|---|---|---|
-| calibrate | 1 | 25.8 | 25.8 | 5.9 (264.5 cycles) |
-| top_weight | 1 | 25.5 | 25.5 | 6.4 (238.5 cycles) |
-| wake | 4 | 79.8 | 22.4 | 6.6 (182.75 cycles) |
-| convert | 4 | 53.1 | 13.8 | 6.7 (119.5 cycles) |
-| power | 1 | 12.2 | 12.2 | 6.2 (119 cycles) |
-| powerdown | 4 | 7.8 | 2.1 | 1.5 (76.75 cycles, the clock stopped for 60) |
-| comparator | 80 | 96.0 | 2.1 | |
-| model | 40 | 83.4 | 2.7 | |
-| dac_weights | 84 | 15.4 | 0.4 | |
-| dac_settle | 4 | 1.8 | 0.5 | |
-| comparator_noise | 4 | 1.8 | 0.6 | |
-| dac_noise, preamp_op, logic, flow | 10 | 1.5 | 0.4 | |
-| planted faults | 3 | 3.7 wall | | |
-| packages, pytest | | 0.6 wall | | |
-| flow, with the DAC built and signed off beside it | | 4.7 wall | detailed routing 2.8 wall | |
+| calibrate | 1 | 12.6 | 12.6 | 2.9 (264.5 cycles) |
+| top_weight | 1 | 11.4 | 11.4 | 2.9 (238.5 cycles) |
+| wake | 4 | 39.3 | 11.2 | 3.2 (182.75 cycles) |
+| convert | 4 | 23.1 | 6.1 | 2.9 (119.5 cycles) |
+| power | 1 | 6.1 | 6.1 | 3.1 (119 cycles) |
+| powerdown | 4 | 3.7 | 1.0 | 0.7 (76.75 cycles, the clock stopped for 60) |
+| comparator | 80 | 47.1 | 1.0 | |
+| model | 40 | 41.2 | 1.3 | |
+| dac_weights | 84 | 8.9 | 0.2 | |
+| dac_settle | 4 | 0.9 | 0.3 | |
+| comparator_noise | 4 | 0.9 | 0.3 | |
+| dac_noise, preamp_op, logic, flow | 10 | 0.8 | 0.2 | |
+| planted faults | 3 | 2.4 wall | | |
+| packages, pytest | | 0.2 wall | | |
+| flow, with the DAC built and signed off beside it | | 1.7 wall | | |
 
-Minutes are each run's wall time from its deck to its last output file, read from the run folders, with at most eight single-threaded runs sharing the eight cores, so they stand for CPU minutes. The whole-converter, comparator and dac_weights benches are the same as in the clean-clone run of bcadb6d (87 minutes, 571 CPU minutes), yet their runs took 10 to 40% less here (comparator 126.6 to 96.0 minutes, calibrate 32.7 to 25.8), so the machine's speed on the day moves these figures by about as much. A model run now takes its Verilator build from `build/model` when an earlier run built the same sources, which spares about 20 s a run (126.0 to 83.4 minutes over 40 runs, the rest of it the machine's). The flow runs placement and the clock tree on one thread and routing on every core, skips the timing repair after global routing (`doc/failures/flow_route_repair.rst`), and stops once the routed netlist and its parasitics are written. It keeps Metal2 nearly free in global routing, so the detailed router starts with 555 violations in place of about 1400 and needs 2.8 minutes in place of 7 (`doc/failures/flow_metal2_pin_access.rst`). Three flows from clean took 4:05 to 4:30 of wall time and gave byte-identical 6_final.v, 6_final.def and 6_final.spef apart from the SPEF's date line, with the same setup slack, hold slack and violation count.
+Minutes are each run's wall time from its deck to its last output file, read from the run folders, with at most eight single-threaded runs sharing the eight cores, so they stand for CPU minutes. The same benches, with the DC inputs 15 mV inside each end and the correction without its scale, took 60 minutes and 429 CPU minutes in the clean-clone run of cb5bcd2 on another machine of this kind (comparator 96.0 run minutes, model 83.4, calibrate 25.8), so that machine ran these decks about half as fast. The flow runs placement and the clock tree on one thread and routing on every core, skips the timing repair after global routing (`doc/failures/flow_route_repair.rst`), keeps Metal2 nearly free in global routing (`doc/failures/flow_metal2_pin_access.rst`), and stops once the routed netlist and its parasitics are written.
 
-The plan's budgets of 45 minutes and 300 CPU minutes for the whole run, 30 CPU s for a comparator seed and 2 minutes for a model run are not met, and each stands in `signoff/pending` with its figure. The flow meets its 5 minutes.
+The plan's budgets of 45 minutes and 300 CPU minutes for the whole run and 2 minutes for a model run are met in this run and were not in the run of cb5bcd2. The 30 CPU s for a comparator seed is met in neither (35 s here). Each stands in `signoff/pending` with both figures. The flow meets its 5 minutes.
 
 ## Limitations
 
-- On transistors the code of a DC input depends on the conversion before it by up to 1 LSB. At tt the code of 0.2234 V is 428.5 LSB after a conversion of 0.170 V and 427.5 after one of 0.2234 V, and the first conversion after the offset capture reads 0.5 LSB below the ones after it at ss_cold (wake bench). The convert bench now converts every input right after the one before, which moved dc_error from 0.86 to 0.39 LSB at tt and from 0.77 to 0.47 LSB at ff_hot. The cause is not traced.
+- On transistors the code of a DC input depends on the conversion before it by up to 1 LSB. In the convert runs before the correction took its scale, 0.2234 V read 428.5 LSB at tt after a conversion of 0.170 V and 427.5 after one of 0.2234 V, and the first conversion after the offset capture read 0.5 LSB below the ones after it at ss_cold (wake bench). The convert bench therefore converts every input right after the one before. The cause is not traced.
 - The wake takes 1.58 us at ss_hot against 1.5 us, because the reference returns from the kick of the release with a time constant of about 0.33 us there, and 82% of its gate area is the wake replica. The attempts and their figures are in `doc/failures/bias_wake_reference_recovery.rst`. The row stands as out of reach with this wake scheme.
 - The DAC node's noise is 129 to 139 uV against its 90 uV budget (dac_noise, extracted DAC). The DAC alone on noiseless vbp and vcp gives 108.7 uV at tt and 121.7 uV at ss_hot, white noise of its sources and RL (`doc/failures/dac_node_noise_own.rst`). The row stands as out of reach with this DAC.
-- The model's SNDR is 54.01 dB at ss_hot sample 3, 0.01 dB above its row (54.01 to 54.75 dB over the ten samples at ss_hot, 54.44 dB or more elsewhere). At ss_hot the DAC node's noise takes 117 uV of the model's 181 uV where its budget is 90 uV (`doc/model_runs.rst`), so the sample's weight errors and offset bow decide whether it clears 54 dB, and a small change of the model or of the blocks it reads can move it below.
-- The noiseless model differs from the transistors' DC codes by 4 to 14 LSB. The held sample moves during the first decisions by a charge that depends on its distance from the first trial, 3.9% of the input at tt, and the model's offset run, with the DAC at each level, sees 2.5% of it (`doc/failures/model_held_sample_kick.rst`).
+- The model's SNDR is 54.0024 dB at ss_hot sample 3, 0.0024 dB above its row (54.00 to 54.85 dB over the ten samples at ss_hot, 54.35 dB or more elsewhere). At ss_hot the DAC node's noise takes 117 uV of the model's 181 uV where its budget is 90 uV (`doc/model_runs.rst`), so the sample's weight errors and offset bow decide whether it clears 54 dB, and a small change of the model or of the blocks it reads can move it below. DOUT's scale of 29/32, which gives the ends of the input range their room, enlarged its rounding step and took 0.0115 dB from that sample.
+- The noiseless model differs from the transistors' DC codes by 5.5 to 14.6 LSB. The held sample moves during the first decisions by a charge that depends on its distance from the first trial, 3.9% of the input at tt, and the model's offset run, with the DAC at each level, sees 2.5% of it (`doc/failures/model_held_sample_kick.rst`).
+- The 10-bit code DOUT[11:2] steps by 311 to 313 uV of input on transistors, so 0.1 to 0.4 V uses about 960 of its 1024 codes. The held sample's move makes the transfer about 3.5% steeper than the correction's 29/32 (the datasheet's "Transfer").
 - Weights captured at one end of the temperature range and used at the other gave 54.38 dB at worst in the model's temperature swap (mismatch sample 2, ss_cold to ss_hot), because mismatch lets the weights of one die drift against each other. A full calibration after a large change of temperature is advised (`doc/model_runs.rst`).
 - Without noise the calibration resolves a weight to 0.35 LSB after scaling in the logic bench (0.59 LSB with the earlier dither of quarter-LSB steps, `doc/failures/logic_dither_half_lsb.rst` and `doc/failures/calibration_lower_bit_mismatch.rst`).
 - The comparator's noise meets its 100 uV row with 93 uV at ff_hot and 0.1 V, above the 80 uV design target.
