@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from tidycal.converter import SimulationError
+from tidycal.converter import OUTPUT_GAIN, OUTPUT_OFFSET_LSB, SimulationError
 
 spec = importlib.util.spec_from_file_location("logic", Path(__file__).parent.parent / "benches" / "logic.py")
 logic = importlib.util.module_from_spec(spec)
@@ -81,7 +81,6 @@ def test_unknown_outputs_are_read_and_required():
 
 
 def test_the_correction_constants_agree_with_the_rtl_and_its_benches():
-    from tidycal.converter import OUTPUT_GAIN, OUTPUT_OFFSET_LSB
     root = Path(__file__).parent.parent
     package = (root / "rtl" / "tidycal_pkg.sv").read_text()
     assert int(re.search(r"C0 = 16'd(\d+);", package).group(1)) == OUTPUT_OFFSET_LSB * 16
