@@ -27,7 +27,7 @@ def main():
     for bit in range(7, 12):
         print(f"w{bit} measured {calibration[bit] / 16:7.2f} LSB, drawn {WEIGHTS[bit]:7.2f} LSB")
     for volts, code in zip(DC_INPUTS, codes):
-        ideal = converter.OUTPUT_GAIN * (volts / model.LSB - PEDESTAL) - converter.OUTPUT_OFFSET_LSB
+        ideal = converter.nominal_code(volts, PEDESTAL)
         print(f"VIN {volts:.4f} V  DOUT {code:4d}  ({code / 4:7.2f} LSB, ideal {ideal:7.2f})")
 
 

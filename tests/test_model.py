@@ -175,17 +175,12 @@ def test_noiseless_model_calibrates_and_converts(harness):
     assert measure.sine_fit_sndr(codes, 1021 / 2048 * 2e6, 2e6) > 55
 
 
-def nominal_code(volts, pedestal=205.0):
-    """DOUT in LSB of an ideal converter with the model's pedestal, through the correction's gain and C0."""
-    return converter.OUTPUT_GAIN * (volts / converter.LSB - pedestal) - converter.OUTPUT_OFFSET_LSB
-
-
 def test_model_captures_its_comparator_offset(tmp_path):
     registers = [(converter.ADDR_CONTROL, converter.control_word(converter.MODE_OFFSET, 3))]
     codes, calibration = model.dc_codes(tmp_path, ROOT, 205.0, NOMINAL, [5e-3] * 3, registers, [0.25, 0.115])
     assert calibration["offset"] / 16 == pytest.approx(-5e-3 / converter.LSB, abs=1)
-    assert codes[0] == pytest.approx(nominal_code(0.25), abs=1)
-    assert codes[1] == pytest.approx(nominal_code(0.115), abs=1)
+    assert codes[0] == pytest.approx(converter.nominal_code(0.25, 205.0), abs=1)
+    assert codes[1] == pytest.approx(converter.nominal_code(0.115, 205.0), abs=1)
 
 
 def test_offset_slope_makes_the_codes_steeper(tmp_path):

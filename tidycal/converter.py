@@ -15,6 +15,11 @@ WEIGHT_SCALE = 16
 OUTPUT_GAIN = 29 / 32
 OUTPUT_OFFSET_LSB = 83.25
 
+
+def nominal_code(volts, pedestal_lsb):
+    """DOUT in LSB of a converter whose held sample and DAC are ideal, through the correction."""
+    return OUTPUT_GAIN * (volts / LSB - pedestal_lsb) - OUTPUT_OFFSET_LSB
+
 ADDR_CONTROL = 0
 ADDR_WAKE = 1
 ADDR_OFFSET = 2
