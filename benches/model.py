@@ -22,15 +22,18 @@ def body():
     comparator_noise = model.comparator_noise(folder, root, vdd)
     dac_white, dac_slow = model.dac_noise(folder, root, vdd)
     ktc, droop, capacitance = model.held_sample(folder, root, vdd, temperature)
+    distortion = model.sampler_distortion(folder, root)
     tau, step, error = model.settling(folder, root, vdd, weights, pedestal)
 
     # power-on calibration at the register default, then the sine
     figures = model.figures_from(pedestal, weights, offsets, comparator_noise=comparator_noise,
                                  dac_white_noise=dac_white, dac_slow_noise=dac_slow, ktc_noise=ktc,
-                                 droop_rate=droop, settle_tau=tau, seed=model.noise_seed(sample))
+                                 droop_rate=droop, settle_tau=tau, sampler_distortion=distortion,
+                                 seed=model.noise_seed(sample))
     executable = model.build(folder, root)
     inputs = model.sine_inputs(CONVERSIONS, SINE_CYCLES)
-    calibration, codes = model.simulate(folder, executable, "model_sine", figures, [], inputs)
+    slopes = model.sine_slopes(CONVERSIONS, SINE_CYCLES)
+    calibration, codes = model.simulate(folder, executable, "model_sine", figures, [], inputs, slopes)
 
     frequency = SINE_CYCLES / CONVERSIONS * SAMPLE_RATE
     codes = np.array(codes, dtype=float)
@@ -51,6 +54,10 @@ def body():
         "droop_uv_per_us": droop,
         "settle_tau_ns": 1e9 * tau,
         "settle_error_lsb": error / model.LSB,
+        "sampler_square_per_v": distortion[0],
+        "sampler_cube_per_v2": distortion[1],
+        "sampler_lag_linear_ps_per_v": 1e12 * distortion[2],
+        "sampler_lag_square_ps_per_v2": 1e12 * distortion[3],
     }
     values |= {f"w{k}_lsb": weights[k] for k in range(len(weights))}
     bench.report(values)

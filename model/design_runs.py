@@ -32,10 +32,11 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 # the model's noise and error terms, and the budget in uV rms with the terms that fall under each
 TERMS = (("kT/C", ("ktc_noise",)), ("comparator", ("comparator_noise",)), ("DAC white", ("dac_white_noise",)),
          ("DAC slow", ("dac_slow_noise",)), ("droop", ("droop_rate",)), ("settling", ("settle_tau",)),
-         ("offset bow", ("offset0", "offset2")))
+         ("offset bow", ("offset0", "offset2")),
+         ("sampler", ("sampler_square", "sampler_cube", "sampler_lag_linear", "sampler_lag_square")))
 BUDGET = (("quantisation", 87.0, ("quantisation",)), ("kT/C", 52.0, ("kT/C",)),
           ("comparator", 80.0, ("comparator",)), ("DAC node", 90.0, ("DAC white", "DAC slow")),
-          ("weight errors", 40.0, ("weight errors",)), ("distortion", 50.0, ("droop", "settling", "offset bow")))
+          ("weight errors", 40.0, ("weight errors",)), ("distortion", 50.0, ("droop", "settling", "offset bow", "sampler")))
 
 
 class RunError(RuntimeError):
@@ -150,8 +151,10 @@ def worst_corner(sndr_by_corner):
 def convert(folder, executable, name, figures, registers=()):
     """Calibration, the sine and the DC inputs (mean of DC_REPEATS codes, in LSB) of one model run."""
     inputs = list(model.sine_inputs(CONVERSIONS, SINE_CYCLES))
+    slopes = list(model.sine_slopes(CONVERSIONS, SINE_CYCLES))
     inputs += [volts for volts in DC_INPUTS for _ in range(DC_REPEATS)]
-    calibration, codes = model.simulate(folder, executable, name, figures, list(registers), inputs)
+    slopes += [0.0] * (len(inputs) - len(slopes))
+    calibration, codes = model.simulate(folder, executable, name, figures, list(registers), inputs, slopes)
     codes = np.array(codes, dtype=float)
     sndr = measure.sine_fit_sndr(codes[:CONVERSIONS], SINE_CYCLES / CONVERSIONS * SAMPLE_RATE, SAMPLE_RATE)
     dc = codes[CONVERSIONS:].reshape(len(DC_INPUTS), DC_REPEATS).mean(axis=1) / 4
@@ -282,7 +285,8 @@ def print_budget(corner, figures, rows, bench_sndr):
             "DAC slow": f"{1e6 * figures['dac_slow_noise']:.1f} uV at 0.38 V",
             "droop": f"{1e6 * figures['droop_rate'] * 430e-9:.2f} uV in 430 ns",
             "settling": f"tau {1e9 * figures['settle_tau']:.2f} ns",
-            "offset bow": "{:.2f}, {:.2f}, {:.2f} mV".format(*(1e3 * figures[f"offset{k}"] for k in range(3)))}
+            "offset bow": "{:.2f}, {:.2f}, {:.2f} mV".format(*(1e3 * figures[f"offset{k}"] for k in range(3))),
+            "sampler": f"lag {1e12 * figures['sampler_lag_linear']:.0f} ps/V"}
     print(f"worst corner {corner}, bench SNDR {bench_sndr:.2f} dB")
     print("term           model figure            SNDR  error uV  share uV  whole run")
     for row in rows:

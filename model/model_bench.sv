@@ -28,8 +28,9 @@ module model_bench;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // plan: register writes with CAL held, then one input a conversion
+    // plan: register writes with CAL held, then one input and its slope a conversion
     real    inputs [$];
+    real    slopes [$];
     int     register_address [$];
     int     register_value [$];
     int     max_cycles = 200000;
@@ -41,17 +42,18 @@ module model_bench;
     initial begin
         string path;
         int    file, count, address, value;
-        real   volts;
+        real   volts, slope;
         if (!$value$plusargs("inputs=%s", path))
             $fatal(1, "model_bench: no +inputs file");
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "model_bench: cannot open %s", path);
         while (!$feof(file)) begin
-            count = $fscanf(file, "%f\n", volts);
-            if (count == 1)
+            count = $fscanf(file, "%f %f\n", volts, slope);
+            if (count == 2) begin
                 inputs.push_back(volts);
-            else if (!$feof(file))
+                slopes.push_back(slope);
+            end else if (!$feof(file))
                 $fatal(1, "model_bench: unreadable line in %s", path);
         end
         $fclose(file);
@@ -93,7 +95,8 @@ module model_bench;
     // each conversion after READY holds the next input
     always @(posedge trk)
         if (ready && conversion < inputs.size()) begin
-            model.vin = inputs[conversion];
+            model.vin       = inputs[conversion];
+            model.vin_slope = slopes[conversion];
             conversion++;
         end
 

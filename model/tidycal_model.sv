@@ -9,20 +9,25 @@ module tidycal_model (
 );
 
     // input and the figures of one corner and sample, in volts, LSB and seconds
-    real vin              = 0.25;
-    real lsb              = 0.3 / 1024;
-    real pedestal         = 205.0;
-    real weight [12]      = '{1.0, 1.5, 3.0, 5.5, 10.0, 18.0, 32.0, 56.5, 101.0, 179.5, 319.5, 568.5};
-    real offset_at [3]    = '{0.0, 0.0, 0.0};
-    real comparator_noise = 0.0;
-    real dac_white_noise  = 0.0;
-    real dac_slow_noise   = 0.0;
-    real ktc_noise        = 0.0;
-    real droop_rate       = 0.0;
-    real settle_tau       = 0.0;
-    real high_phase       = 17.857e-9;
-    real slow_corner      = 100e3;
-    int unsigned seed     = 1;
+    real vin                  = 0.25;
+    real vin_slope            = 0.0;
+    real lsb                  = 0.3 / 1024;
+    real pedestal             = 205.0;
+    real weight [12]          = '{1.0, 1.5, 3.0, 5.5, 10.0, 18.0, 32.0, 56.5, 101.0, 179.5, 319.5, 568.5};
+    real offset_at [3]        = '{0.0, 0.0, 0.0};
+    real comparator_noise     = 0.0;
+    real dac_white_noise      = 0.0;
+    real dac_slow_noise       = 0.0;
+    real ktc_noise            = 0.0;
+    real droop_rate           = 0.0;
+    real settle_tau           = 0.0;
+    real sampler_square       = 0.0;
+    real sampler_cube         = 0.0;
+    real sampler_lag_linear   = 0.0;
+    real sampler_lag_square   = 0.0;
+    real high_phase           = 17.857e-9;
+    real slow_corner          = 100e3;
+    int unsigned seed         = 1;
 
     // state of the held sample and the DAC node
     real held, hold_time, vdac_last, change_time, gain_error;
@@ -51,15 +56,19 @@ module tidycal_model (
             if (count != 2)
                 continue;
             case (name)
-                "lsb":              lsb = value;
-                "pedestal":         pedestal = value;
-                "comparator_noise": comparator_noise = value;
-                "dac_white_noise":  dac_white_noise = value;
-                "dac_slow_noise":   dac_slow_noise = value;
-                "ktc_noise":        ktc_noise = value;
-                "droop_rate":       droop_rate = value;
-                "settle_tau":       settle_tau = value;
-                "seed":             seed = int'(value);
+                "lsb":                lsb = value;
+                "pedestal":           pedestal = value;
+                "comparator_noise":   comparator_noise = value;
+                "dac_white_noise":    dac_white_noise = value;
+                "dac_slow_noise":     dac_slow_noise = value;
+                "ktc_noise":          ktc_noise = value;
+                "droop_rate":         droop_rate = value;
+                "settle_tau":         settle_tau = value;
+                "sampler_square":     sampler_square = value;
+                "sampler_cube":       sampler_cube = value;
+                "sampler_lag_linear": sampler_lag_linear = value;
+                "sampler_lag_square": sampler_lag_square = value;
+                "seed":               seed = int'(value);
                 default:
                     if ($sscanf(name, "weight%d", index) == 1 && index >= 0 && index < 12)
                         weight[index] = value;
@@ -106,10 +115,18 @@ module tidycal_model (
         return offset_at[1] + (offset_at[2] - offset_at[1]) * (level - 0.25) / 0.15;
     endfunction
 
+    // the track switch's distortion: a bow of the level and a lag that depends on it
+    function automatic real tracked(input real level, input real slope);
+        real x;
+        x = level - 0.25;
+        return level + sampler_square * x * x + sampler_cube * x * x * x
+               - (sampler_lag_linear * x + sampler_lag_square * x * x) * slope;
+    endfunction
+
     // tracking: the last clock edge with the switch closed holds the sample and its kT/C noise
     always @(posedge clk)
         if (trk || cal_sw) begin
-            held      = (trk ? vin : vdac(dac_b)) + ktc_noise * gauss();
+            held      = (trk ? tracked(vin, vin_slope) : vdac(dac_b)) + ktc_noise * gauss();
             hold_time = $realtime * 1e-9;
         end
 

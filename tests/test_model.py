@@ -133,6 +133,16 @@ def test_sine_is_minus_one_dbfs_and_coherent():
     assert np.argmax(spectrum) == 1021
 
 
+def test_sine_slopes_are_the_derivative():
+    amplitude = 0.15 * 10 ** (-1 / 20)
+    omega = 2 * np.pi * 1021 / 2048 * 2e6
+    slopes = model.sine_slopes()
+    assert np.max(np.abs(slopes)) == pytest.approx(amplitude * omega, rel=1e-4)
+    step = 1e-6
+    change = model.sine_inputs(phase=0.4 + step) - model.sine_inputs(phase=0.4 - step)
+    assert np.allclose(slopes, change / (2 * step) * omega, rtol=0, atol=1e-6 * amplitude * omega)
+
+
 def test_log_parsing():
     log = "tidycal ready offset -8 w7 904 w8 1616 w9 2872 w10 5112 w11 9096\ntidycal dout 12\ntidycal dout 4095\n"
     calibration, codes = model.parse_log(log, 2)
@@ -173,6 +183,19 @@ def test_noiseless_model_calibrates_and_converts(harness):
     assert model.weight_error(model.stored_weights(calibration), NOMINAL) < 0.5
     assert abs(calibration["offset"]) <= 16
     assert measure.sine_fit_sndr(codes, 1021 / 2048 * 2e6, 2e6) > 55
+
+
+def test_sampler_lag_gives_the_second_harmonic_of_its_equation(harness):
+    folder, executable = harness
+    lag = 10e-9
+    figures = model.figures_from(205.0, NOMINAL, [0.0, 0.0, 0.0], sampler_distortion=(0.0, 0.0, lag, 0.0))
+    inputs, slopes = model.sine_inputs(), model.sine_slopes()
+    _, codes = model.simulate(folder, executable, "lag", figures, [], inputs, slopes)
+    amplitude = 0.15 * 10 ** (-1 / 20)
+    omega = 2 * np.pi * 1021 / 2048 * 2e6
+    expected = lag * amplitude ** 2 * omega / 2 / converter.LSB * converter.OUTPUT_GAIN * 4
+    spectrum = 2 * np.abs(np.fft.rfft(np.array(codes, dtype=float))) / len(codes)
+    assert spectrum[2048 - 2 * 1021] == pytest.approx(expected, rel=0.1)
 
 
 def test_model_captures_its_comparator_offset(tmp_path):

@@ -16,11 +16,12 @@ from tidycal.converter import DAC_BITS, FULL_SCALE_LSB, LSB, PERIOD, WEIGHT_SCAL
 
 BOLTZMANN = 1.380649e-23
 HIGH_PHASE = PERIOD / 2
+CONVERSION = 14 * PERIOD
 SLOW_CORNER = 100e3
 DESIGNED_WEIGHTS = (1.0, 1.5, 3.0, 5.5, 10.0, 18.0, 32.0)
 FIGURE_NAMES = (["lsb", "pedestal"] + [f"weight{k}" for k in range(DAC_BITS)] + [f"offset{k}" for k in range(3)]
-                + ["comparator_noise", "dac_white_noise", "dac_slow_noise", "ktc_noise", "droop_rate", "settle_tau",
-                   "seed"])
+                + ["comparator_noise", "dac_white_noise", "dac_slow_noise", "ktc_noise", "droop_rate", "settle_tau"]
+                + ["sampler_square", "sampler_cube", "sampler_lag_linear", "sampler_lag_square", "seed"])
 
 # dac codes of the offset runs, near 0.1, 0.25 and 0.4 V
 OFFSET_LEVELS = (0.1, 0.25, 0.4)
@@ -306,16 +307,20 @@ def comparator_offsets(folder, root, vdd):
 
 # comparator noise
 
+def bench_deck(root, name):
+    """A plain bench's deck with the header and netlist of the corner and sample in force."""
+    text = (Path(root) / "benches" / f"{name}.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace(".include benches/fixtures.spice", f".include {Path(root) / 'benches' / 'fixtures.spice'}")
+    return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                      body])
+
+
 def comparator_noise(folder, root, vdd):
     """Worst input-referred noise of 0.1, 0.25 and 0.4 V, an estimate from .noise, in volts.
 
     The deck is the noise row's own, so the model and that row read the same estimate."""
-    text = (Path(root) / "benches" / "comparator_noise.sp").read_text()
-    title, body = text.split("\n", 1)
-    body = body.replace(".include benches/fixtures.spice", f".include {Path(root) / 'benches' / 'fixtures.spice'}")
-    deck = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
-                      f".include {os.environ['SIGNOFF_NETLIST']}", body])
-    result = run(folder, deck, "model_comparator_noise")
+    result = run(folder, bench_deck(root, "comparator_noise"), "model_comparator_noise")
     levels = [number(result.values, f"noise_uv_{tag}", "model_comparator_noise") for tag in ("010", "025", "040")]
     return max(levels) * 1e-6
 
@@ -446,6 +451,20 @@ def ktc(capacitance, temperature_c):
     return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
 
 
+# held sample: distortion of a sine near nyquist
+
+def sampler_distortion(folder, root):
+    """Square and cube of the level (1/V, 1/V2) and the lag's linear and square terms (s/V, s/V2).
+
+    The deck is the sampler_sine row's own, a -1 dBFS sine at 968.75 kHz on the sampler as the top level
+    drives it, so the model and that row read the same run."""
+    result = run(folder, bench_deck(root, "sampler_sine"), "model_sampler_sine")
+    name = "model_sampler_sine"
+    return (number(result.values, "square_per_v", name), number(result.values, "cube_per_v2", name),
+            1e-12 * number(result.values, "lag_linear_ps_per_v", name),
+            1e-12 * number(result.values, "lag_square_ps_per_v2", name))
+
+
 # settling
 
 def settle_deck(root, vdd, held, low):
@@ -539,10 +558,14 @@ def write_figures(path, figures):
 
 
 def figures_from(pedestal, weights, offsets, comparator_noise=0.0, dac_white_noise=0.0, dac_slow_noise=0.0,
-                 ktc_noise=0.0, droop_rate=0.0, settle_tau=0.0, seed=1):
+                 ktc_noise=0.0, droop_rate=0.0, settle_tau=0.0, sampler_distortion=(0.0, 0.0, 0.0, 0.0), seed=1):
     figures = {"lsb": LSB, "pedestal": pedestal, "comparator_noise": comparator_noise,
                "dac_white_noise": dac_white_noise, "dac_slow_noise": dac_slow_noise, "ktc_noise": ktc_noise,
                "droop_rate": droop_rate, "settle_tau": settle_tau, "seed": seed}
+    if len(sampler_distortion) != 4:
+        raise ModelError("the sampler's distortion takes a square, a cube and two lag terms")
+    figures |= dict(zip(("sampler_square", "sampler_cube", "sampler_lag_linear", "sampler_lag_square"),
+                        sampler_distortion))
     if len(weights) != DAC_BITS or len(offsets) != 3:
         raise ModelError("the model takes twelve weights and three offsets")
     figures |= {f"weight{k}": weights[k] for k in range(DAC_BITS)}
@@ -590,22 +613,27 @@ def build(folder, root):
     return executable
 
 
-def write_plan(folder, name, registers, inputs):
-    """Register writes as "address value" lines and the input of each conversion after READY."""
+def write_plan(folder, name, registers, inputs, slopes=None):
+    """Register writes as "address value" lines, and the input and its slope (V/s) at each conversion's hold edge.
+
+    DC inputs have no slope."""
     folder = Path(folder)
+    slopes = [0.0] * len(inputs) if slopes is None else list(slopes)
+    if len(slopes) != len(inputs):
+        raise ModelError(f"{len(inputs)} inputs with {len(slopes)} slopes")
     register_file = folder / f"{name}.registers"
     register_file.write_text("".join(f"{address} {value & 0xFFFF}\n" for address, value in registers))
     input_file = folder / f"{name}.inputs"
-    input_file.write_text("".join(f"{volts:.9f}\n" for volts in inputs))
+    input_file.write_text("".join(f"{volts:.9f} {slope:.6e}\n" for volts, slope in zip(inputs, slopes)))
     return register_file, input_file
 
 
-def simulate(folder, executable, name, figures, registers, inputs, max_cycles=200000):
+def simulate(folder, executable, name, figures, registers, inputs, slopes=None, max_cycles=200000):
     """Run the harness and return the calibration record and the codes of the conversions after READY."""
     folder = Path(folder)
     figures_file = folder / f"{name}.figures"
     write_figures(figures_file, figures)
-    register_file, input_file = write_plan(folder, name, registers, inputs)
+    register_file, input_file = write_plan(folder, name, registers, inputs, slopes)
     command = [str(executable), f"+model_figures={figures_file}", f"+registers={register_file}",
                f"+inputs={input_file}", f"+max_cycles={max_cycles}"]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=1200)
@@ -651,6 +679,13 @@ def weight_error(stored, true):
 def sine_inputs(count=2048, cycles=1021, dbfs=-1.0, centre=0.25, half_range=0.15, phase=0.4):
     amplitude = half_range * 10 ** (dbfs / 20)
     return centre + amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count + phase)
+
+
+def sine_slopes(count=2048, cycles=1021, dbfs=-1.0, half_range=0.15, phase=0.4):
+    """Slope in V/s of the sine of sine_inputs at each conversion's hold edge."""
+    amplitude = half_range * 10 ** (dbfs / 20)
+    omega = 2 * np.pi * cycles / count / CONVERSION
+    return amplitude * omega * np.cos(2 * np.pi * cycles * np.arange(count) / count + phase)
 
 
 def dc_codes(folder, root, pedestal, weights, offsets, registers, inputs):

@@ -35,14 +35,19 @@ def run_figures(log):
                                   dac_slow_noise=values["dac_slow_noise_uv"] / 1e6,
                                   ktc_noise=values["ktc_noise_uv"] / 1e6,
                                   droop_rate=values["droop_uv_per_us"],
-                                  settle_tau=values["settle_tau_ns"] / 1e9, seed=model.noise_seed(0))
+                                  settle_tau=values["settle_tau_ns"] / 1e9,
+                                  sampler_distortion=(values["sampler_square_per_v"], values["sampler_cube_per_v2"],
+                                                      values["sampler_lag_linear_ps_per_v"] / 1e12,
+                                                      values["sampler_lag_square_ps_per_v2"] / 1e12),
+                                  seed=model.noise_seed(0))
     except KeyError as missing:
         raise SystemExit(f"{log} has no figure {missing}")
 
 
 def sine_codes(folder, executable, figures, cycles, dbfs, name):
     inputs = model.sine_inputs(CONVERSIONS, cycles, dbfs)
-    _, codes = model.simulate(folder, executable, name, figures, [], inputs)
+    slopes = model.sine_slopes(CONVERSIONS, cycles, dbfs)
+    _, codes = model.simulate(folder, executable, name, figures, [], inputs, slopes)
     return np.array(codes, dtype=float)
 
 
