@@ -62,7 +62,7 @@ demo-transistors: all
 	signoff sim signoff/tidycal_sar.toml calibrate --corner tt
 
 # each block's shortest benches at the crossings of the specification's ranges, outside CI
-CROSSING_BENCHES := dac_weights dac_op dac_noise sampler_track sampler_stress preamp_op latch_hold comparator_noise trial_settle
+CROSSING_BENCHES := dac_weights dac_op dac_noise sampler_track sampler_stress sampler_sine preamp_op latch_hold comparator_noise trial_settle
 crossings: all
 	mkdir -p build/crossings
 	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 4 -I{} sh -c \

@@ -19,7 +19,7 @@ rdac dacsrc vdac 2.5k
 xdut vdd 0 vin vdac vs trk cal sampler
 
 .control
-save vdd vin vdac vs trk cal xdut.xtrack.onb xdut.xtrack.ond xdut.xtrack.g xdut.xtrack.top xdut.xtrack.bottom xdut.xtrack.gl xdut.xtrack.pg xdut.xtrack.mid xdut.xcal.onb xdut.xcal.ond xdut.xcal.g xdut.xcal.top xdut.xcal.bottom xdut.xcal.gl xdut.xcal.pg xdut.xcal.mid
+save vdd vin vdac vs trk cal xdut.xtrack.onb xdut.xtrack.ond xdut.xtrack.g xdut.xtrack.top xdut.xtrack.bottom xdut.xtrack.gl xdut.xtrack.pg xdut.xtrack.mid xdut.xtrack.well xdut.xcal.onb xdut.xcal.ond xdut.xcal.g xdut.xcal.top xdut.xcal.bottom xdut.xcal.gl xdut.xcal.pg xdut.xcal.mid xdut.xcal.well
 tran 0.1n 2020n
 let vmid = v(vdd)[0] / 2
 
@@ -76,6 +76,7 @@ while k < 2
   let n_gl = (1 - k) * v(xdut.xtrack.gl) + k * v(xdut.xcal.gl)
   let n_pg = (1 - k) * v(xdut.xtrack.pg) + k * v(xdut.xcal.pg)
   let n_mid = (1 - k) * v(xdut.xtrack.mid) + k * v(xdut.xcal.mid)
+  let n_well = (1 - k) * v(xdut.xtrack.well) + k * v(xdut.xcal.well)
   let max_stress_v = max(max_stress_v, vecmax(abs(n_on - n_onb)))
   let max_stress_v = max(max_stress_v, vecmax(abs(n_onb - n_vss)))
   let max_stress_v = max(max_stress_v, vecmax(abs(n_on - n_vss)))
@@ -112,6 +113,11 @@ while k < 2
   let max_stress_v = max(max_stress_v, vecmax(abs(n_vdd - n_vss)))
   let max_stress_v = max(max_stress_v, vecmax(abs(n_mid - n_vss)))
   let max_stress_v = max(max_stress_v, vecmax(abs(n_mid - n_onb)))
+  let max_stress_v = max(max_stress_v, vecmax(abs(n_g - n_well)))
+  let max_stress_v = max(max_stress_v, vecmax(abs(n_a - n_well)))
+  let max_stress_v = max(max_stress_v, vecmax(abs(n_b - n_well)))
+  let max_stress_v = max(max_stress_v, vecmax(abs(n_gl - n_well)))
+  let max_stress_v = max(max_stress_v, vecmax(abs(n_well - n_vss)))
   let k = k + 1
 end
 

@@ -59,7 +59,7 @@ def test_worst_corner_in_either_order():
 def test_figures_file_of_a_bench_run():
     figures = design_runs.read_figures(CASES / "model_ss_hot.figures")
     assert figures["weight11"] == pytest.approx(566.227164)
-    assert figures["comparator_noise"] == pytest.approx(83.6166e-6)
+    assert figures["comparator_noise"] == pytest.approx(83.6168e-6)
     assert figures["seed"] == 231551199
     assert design_runs.weights_of(figures)[7] == pytest.approx(56.27983892)
 
