@@ -5,7 +5,8 @@ The locked corners (tt, ss_cold, ss_hot, ff_hot) pair slow transistors with slow
 supply. The specification's ranges allow other pairings, so each block's shortest benches were also run
 once, outside CI, at the crossings below with ``make crossings`` (``signoff/crossings/crossings.toml``,
 schematic blocks, logs in ``build/crossings``). The figures here were read from that run of commit
-5b72be0, labelled by reading each log.
+5b72be0, and the sampler's rows from a run of its three benches on commit 6cd212e, labelled by reading
+each log.
 
 .. list-table::
    :header-rows: 1
@@ -101,21 +102,37 @@ Results
      - 131.3
      - 131.4
    * - sampler_track, track_error_uv
-     - 12.7
-     - 4.7
-     - 4.2
-     - 4.4
-     - 9.4
-     - 3.9
-     - 4.0
+     - 16.6
+     - 7.4
+     - 6.5
+     - 4.8
+     - 11.9
+     - 6.9
+     - 17.6
    * - sampler_stress, max_stress_v (1.65)
-     - 1.26
-     - 1.51
-     - 1.51
-     - 1.28
-     - 1.50
-     - 1.40
      - 1.38
+     - 1.58
+     - 1.62
+     - 1.38
+     - 1.61
+     - 1.50
+     - 1.49
+   * - sampler_stress, leak_input_na (0.34)
+     - 0.325
+     - 0.000
+     - 0.006
+     - 0.001
+     - 0.271
+     - 0.000
+     - 0.001
+   * - sampler_sine, sndr_db (70)
+     - 81.1
+     - 86.6
+     - 85.5
+     - 76.9
+     - 86.1
+     - 83.6
+     - 83.6
    * - preamp_op, gain_min (5)
      - **4.95**
      - 7.46

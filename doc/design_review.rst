@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases through it and reported faults they could show.
 A second review of the plan added cases S1 to S5. The first cut's runs at typical were then read as a
 design review reads them, which gave cases F1 to F8, and a review of the revised plan added V1 to V6. Case H1 came
-from transistor runs at the ends of the input range. Each row names the failing case, its severity, the fix
+from transistor runs at the ends of the input range, and H2 from the sampler with a sine near Nyquist. Each row names the failing case, its severity, the fix
 taken and the test or run that covers it. A run that has not been made yet is said to be pending, and
 stands in ``signoff/pending``.
 
@@ -206,3 +206,9 @@ stands in ``signoff/pending``.
      - blocking
      - Correction gain 29/32 and C0 of 83.25 LSB, so DOUT spans 0.087 to 0.418 V at the DAC.
      - Rows ``range_bottom``, ``range_top``, ``dc_error``.
+   * - H2
+     - The track switch's on-resistance moved with the input, so a -1 dBFS sine near Nyquist held only
+       56.3 dB at ss_cold.
+     - blocking
+     - Switch in its own p-well following its input, larger boot capacitor.
+     - Row ``sampler_distortion``, and ``sndr`` through the model.

@@ -58,13 +58,13 @@ Bold figures miss their limit and stand in `signoff/pending` with their reasons.
 |---|---|---|
 | bias | `spice/bias.spice` | NMOS reference of 4 um channels with every bottom drain held near 0.24 V by low-voltage cascodes, vbp diode at the DAC's current density (20 uA) behind a 2 kohm filter and 20 pF of MIM, vcp divided from a diode leg, preamp tail diode (10 uA), a ten-times replica of the vbp diode switched in for the whole wake count, kick-cancelling dummies, power-down switches |
 | dac | `spice/dac.spice` | Half-LSB unit sources (0.15/5 um), bits 0 to 6 as separate units, bits 7 to 11 and the 205-LSB pedestal as unit-wide fingers, cascodes, steering pairs in their own wells, RL of 2.5 kohm |
-| sampler | `spice/sampler.spice` | Bootstrapped track switch, bootstrapped calibration switch from VDAC, Cs of 2 pF |
+| sampler | `spice/sampler.spice` | Bootstrapped track switch and calibration switch from VDAC, each in its own p-well that follows its input while on, boot capacitors of 9.5 by 9.5 um, Cs of 2 pF |
 | preamp | `spice/preamp.spice` | PMOS pair near weak inversion (120 uA tail at tt) with 12 kohm rppd loads, NMOS bleed sinks taking about 60% of the pair current, MOS load capacitors, tail switched off and common-source node clamped while sampling, kick cancellation |
 | latch | `spice/latch.spice` | PMOS-input StrongARM with integrating MIM capacitors (about 210 uV of noise at its own input at ff_hot), output buffers, NOR hold pair |
 | top | `spice/tidycal_sar.spice` | The blocks, the stdcell drivers of the DAC switches and controls, the clock buffer, the latch clock gate and estimated wire loads between blocks |
 | DAC layout | `layout/dac_layout.py` | Draws the DAC from the kit's Magic generators (3002 unit fingers in a 16 by 188 grid with a dummy ring, bits 7 to 11 and the pedestal in four quadrants about the centre, bits 0 to 6 at the centre), writes its GDS and the merged capacitance-only extraction that the sign-off simulates |
 | logic | `rtl/tidycal_logic.sv`, `rtl/tidycal_pkg.sv`, `rtl/tidycal_clock_gate.sv` | Sequencer with guarded trials, calibration engine, correction, register port. The DAC code is registered from the next state. The code and running sum, the cycle counter, DOUT, the register file and the calibration registers take their clocks through sg13g2_lgcp_1 gates. |
-| model | `model/tidycal_model.sv` | Real-number model of the analog blocks: the held sample with its kT/C noise and droop, the DAC as the pedestal plus the weights of the bits on with a slow gain noise and a white node noise, and the comparator with an offset that depends on the input, Gaussian noise and the trial's settling at the latch edge |
+| model | `model/tidycal_model.sv` | Real-number model of the analog blocks: the held sample with its kT/C noise, its droop and the track switch's distortion (a bow and a lag that depend on the input), the DAC as the pedestal plus the weights of the bits on with a slow gain noise and a white node noise, and the comparator with an offset that depends on the input, Gaussian noise and the trial's settling at the latch edge |
 
 The designed weights of bits 0 to 6 are whole numbers of half-LSB units (1, 1.5, 3, 5.5, 10, 18 and 32 LSB), and the correction uses exactly these values. Bits 7 to 11 (nominally 56.5, 101, 179.5, 319.5 and 568.5 LSB) are measured. The correction scales the sum and offset by 29/32 before it subtracts 83.25 LSB, because the held sample runs about 3.5% steeper than VIN and the ends of the input range need room beyond that (`doc/failures/dout_range_ends.rst`). Weights and offset stay in LSB of the DAC.
 
@@ -147,11 +147,12 @@ Benches are plain ngspice decks, or Python command benches that write decks arou
 | wake | wake | The four conversions of 0.2766 V from READY, 30 cycles of power-down, then the first code within 1 LSB of the mean of the four |
 | power | power | Supply current over the six conversions from READY, plus OpenSTA power of the routed logic with its clock tree and parasitics, with the activity of a gate-level Icarus run of 100 conversions |
 | powerdown | pd_current | Supply current in power-down with the clock stopped, plus the logic's Liberty leakage |
-| model | sndr, weight_recovery, sndr_stretch | Weights, pedestal, comparator offsets at 0.1, 0.25 and 0.4 V, comparator and DAC-node noise, Cs with its kT/C and droop, and the trial's settling from block runs at the corner and sample, then the model around the RTL in Verilator: power-on calibration at N = 32 and a -1 dBFS sine of 1021 cycles in 2048 conversions. Runs of the same sources share one Verilator build in `build/model` |
+| model | sndr, weight_recovery, sndr_stretch | Weights, pedestal, comparator offsets at 0.1, 0.25 and 0.4 V, comparator and DAC-node noise, Cs with its kT/C and droop, the track switch's distortion from the sampler_sine deck, and the trial's settling from block runs at the corner and sample, then the model around the RTL in Verilator: power-on calibration at N = 32 and a -1 dBFS sine of 1021 cycles in 2048 conversions. Runs of the same sources share one Verilator build in `build/model` |
 | logic | logic_bench, reset_unknown | The RTL around the noiseless model in Verilator (calibrations against known weights and offsets, PD in every calibration phase, CAL during a conversion, the order of the residues, DOUT at and beyond both ends, registers, wake count), and the synthesised netlist in Icarus through reset with its inputs driven and left unknown |
 | flow | setup_slack, hold_slack, route_violations | OpenSTA on the routed netlist and its parasitics at the slow and fast Liberty corners with a 5% derate, and the router's violation count |
 | dac_op, bias_wake | none | DAC at VDAC 0.44 V with all bits on and off (R9, F6), full-scale settling and power-down current of the bias (R6) |
-| sampler_track, sampler_linearity, sampler_stress | none | Tracking error, held sample against a line over 30 inputs with the preamp as load (R3), device stress at ff_hot |
+| sampler_sine | sampler_distortion | The sampler driven as the top level drives it, with 0.3 pF of preamp input, and a -1 dBFS sine of 968.75 kHz (31 cycles in 64 conversions) through 1 kohm. VS is read 3 ns after each hold edge, and a fit at the known frequency gives the SNDR of the held samples. Its second and third harmonics give the model's distortion terms |
+| sampler_track, sampler_linearity, sampler_stress | none | Tracking error, held sample against a line over 30 inputs with the preamp as load (R3), device stress and hold leakage at ff_hot |
 | latch_hold, trial_settle | none | Held decision through reset (R10), trials of bits 3, 4, 5 and 10 against their guards (R7, V6) |
 
 `signoff sim signoff/tidycal_sar.toml BENCH --corner tt` runs one bench at one corner. `dac_op` reads device parameters and needs `--schematic`.
@@ -198,5 +199,5 @@ The plan's budgets of 45 minutes and 300 CPU minutes for the whole run and 2 min
 - The bias's two 20 pF MIM capacitors (pin to reference gate, and vbp) take about as much area as the DAC array.
 - The flow times both Liberty corners on one nominal SPEF, so the RC corners are not modelled.
 - The whole-converter runs use ngspice's default relative tolerance (1e-3) where the block benches use 1e-4, and add rshunt of 1e12 ohm. Both are set in `tidycal/converter.py`.
-- The sampler's boost trim is a thick-oxide MOS capacitor (sg13_hv_nmos), because an lv device leaked 6 nA of gate current at 125 C. Every other device is sg13_lv.
+- The sampler's isolated wells are in the netlist without their junctions to the isolation rings (the kit's isolbox), because its diode model stopped the operating point at ss_cold. Where it ran, the held samples of the sine moved by 0.7 dB at most (`doc/failures/sampler_tracking_distortion.rst`). Every device is sg13_lv.
 - Logic outputs reach ngspice through a 20-bit vector because ngspice's Verilator shim reads bits past 31 wrongly, so REG_RDATA and DOUT are not brought out in the cosimulation. The codes reach the benches through the wrapper's log.
