@@ -25,6 +25,10 @@ cw_vdac vdac 0 30f
 cw_trk trk 0 10f
 cw_cal cal 0 10f
 
+* With both switches open the operating point at ss_cold finds no level for the held node, so it starts
+* at mid-range. The first two conversions are not read.
+.ic v(vs)=0.25
+
 .control
 save vdd vs trk
 tran 1n 33.1u

@@ -102,19 +102,19 @@ Results
      - 131.3
      - 131.4
    * - sampler_track, track_error_uv
-     - 16.6
-     - 7.4
-     - 6.5
-     - 4.8
-     - 11.9
-     - 6.9
-     - 17.6
+     - 15.3
+     - 18.7
+     - 4.7
+     - 4.9
+     - 10.9
+     - 4.9
+     - 4.1
    * - sampler_stress, max_stress_v (1.65)
-     - 1.38
+     - 1.37
      - 1.58
-     - 1.62
-     - 1.38
      - 1.61
+     - 1.38
+     - 1.60
      - 1.50
      - 1.49
    * - sampler_stress, leak_input_na (0.34)
@@ -122,17 +122,17 @@ Results
      - 0.000
      - 0.006
      - 0.001
-     - 0.271
+     - 0.270
      - 0.000
      - 0.001
    * - sampler_sine, sndr_db (70)
-     - 81.1
-     - 86.6
+     - 78.6
      - 85.5
-     - 76.9
-     - 86.1
-     - 83.6
-     - 83.6
+     - 83.2
+     - 73.9
+     - 84.5
+     - 80.9
+     - 81.7
    * - preamp_op, gain_min (5)
      - **4.95**
      - 7.46

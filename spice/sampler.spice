@@ -17,6 +17,7 @@ XMwelloff well gl vss vss sg13_lv_nmos w=0.3u l=0.13u   ; grounds the well once 
 
 * boot capacitor
 XCboot top bottom cap_cmim w=9.5u l=9.5u               ; keeps every device 30 mV or more under 1.65 V at 1.32 V and 125 C
+XMtrim vss top vss vss sg13_hv_nmos w=0.8u l=0.6u     ; without it back-to-back codes read 0.8 LSB low at ff_hot, thick oxide against tunnelling
 
 * recharge while off
 XMchg top g charge top sg13_lv_pmos w=1u l=0.5u

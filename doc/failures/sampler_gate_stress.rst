@@ -9,6 +9,6 @@ A thick-oxide MOS capacitor trims the boost, a series device blocks the recharge
 subthreshold current while the gate sits below VDD, and the gate pull-down is stacked. sampler_stress
 at ff_hot gives 1.49 V as the largest voltage across any device.
 
-The trim has since been removed. The boot capacitor is 9.5 by 9.5 um, which puts the largest voltage
-across a device at 1.58 V at ff_hot and 1.62 V at ss with 1.32 V at 125 C (sampler_stress,
+The boot capacitor has since grown to 9.5 by 9.5 um with the same trim, which puts the largest voltage
+across a device at 1.61 V at ss with 1.32 V at 125 C (sampler_stress,
 ``doc/failures/sampler_tracking_distortion.rst``).

@@ -25,8 +25,16 @@ Attempts, each run with ``signoff sim`` or the same decks on a copy of the sampl
 2. The switch in its own p-well, tied to the input while the switch is on and grounded once the gate is
    low, so its threshold no longer moves with the input. With the 10 um capacitor this gave 85.0, 79.4,
    79.1 and 85.1 dB at tt, ss_cold, ss_hot and ff_hot, but the largest voltage on a device pair was
-   1.633 V at ss, 1.32 V, 125 C, 17 mV under the limit. The capacitor is 9.5 x 9.5 um, which gives
-   83.9, 78.0, 77.9 and 84.6 dB and 1.619 V there.
+   1.633 V at ss, 1.32 V, 125 C, 17 mV under the limit. With 9.5 um it gave 83.9, 78.0, 77.9 and
+   84.6 dB and 1.619 V there, and this version went through a clean-clone run (commit 2f05d04). There
+   the wake bench read the first code after the wake at ff_hot 1.38 LSB above the four before the
+   power-down, and the next two 0.83 LSB above, so the wake at ff_hot took 1.58 us instead of 1.08 us
+   and at ss_hot 2.08 us. The held sample itself agreed within 7 uV before and after the power-down. Runs
+   of the same deck with one switch of each kind, with reltol 1e-4, and with the old boot circuit on the
+   new well traced the shift to the trim's removal: with the hv trim kept, and with an 8 um capacitor
+   and no trim, the codes after the rest matched those before it from the second conversion on. The
+   mechanism was not found. The capacitor stays at 9.5 um with the trim, which gives 81.5, 75.2, 75.8
+   and 83.0 dB and 1.614 V at ss, 1.32 V, 125 C.
 3. A boot capacitor of 17 or 20 um with an NMOS capacitor from the gate to the bottom plate, so the boost
    falls less with the input at the same level. The lag term at ss_hot fell from 224 ps/V (attempt 2 with
    10 um) to 92 ps/V, but a second harmonic in phase with the input grew, and tt gave 79.7 dB (17 um)
@@ -48,8 +56,9 @@ Its findings, each with the run that settles it:
 
 - The hold budget was read from the stress bench, in which VDAC sits at VS and the calibration switch
   leaks nothing. In a conversion case (VS at 0.1 V, VIN stepped to 0.4 V, VDAC through a conversion's
-  trials) both switches together leak 0.341 nA at ff_hot, against 0.336 nA for the first sampler in
-  the same deck. The larger boot capacitor adds about 1.5%. The stress bench gives 0.334 nA.
+  trials) both switches together leaked 0.341 nA at ff_hot with the 9.5 um capacitor and no trim, and
+  leak 0.340 nA with the trim kept, against 0.336 nA for the first sampler in the same deck. The stress
+  bench gives 0.334 nA.
 - The ring can be kept with ``.option rshunt=1e13``. At ss_cold it moves the well's lowest point at the
   hold edge from -49 to -5 mV, and the held value fits a line within 5 uV either way. The option would
   change every bench's matrix, so it was not taken.
@@ -60,6 +69,11 @@ Its findings, each with the run that settles it:
   grounding it adds about -110 uV per volt of input at ff_hot, close to linear.
 
 The two new devices in each switch move the kit's mismatch draws of every device that follows the
-sampler in a deck, so every sample's preamp and latch are new draws. A model run at ff_hot sample 5
-with its comparator offsets shifted in 0.25 mV steps over +-4 mV gave weight errors of 0.09 to 0.59 LSB,
-four of 33 above 0.5 LSB, so whether a sample meets weight_recovery turns on its offset and its noise.
+sampler in a deck, so every sample's preamp and latch are new draws. Without the trim, weight_recovery
+missed at ss_hot sample 3 with 0.545 LSB in the clean-clone run of commit 2f05d04, and with it every
+sample meets the row. A model run at ff_hot sample 5 of the version with the 10 um capacitor, with its
+comparator offsets shifted in 0.25 mV steps over +-4 mV, gave weight errors of 0.09 to 0.59 LSB, four of
+33 above 0.5 LSB, so whether a sample meets weight_recovery turns on its offset and its noise.
+
+With both switches open, the sine deck's operating point at ss_cold found no level for the held node at
+one mismatch sample of the model bench, so the deck starts VS at 0.25 V.

@@ -199,5 +199,6 @@ The plan's budgets of 45 minutes and 300 CPU minutes for the whole run and 2 min
 - The bias's two 20 pF MIM capacitors (pin to reference gate, and vbp) take about as much area as the DAC array.
 - The flow times both Liberty corners on one nominal SPEF, so the RC corners are not modelled.
 - The whole-converter runs use ngspice's default relative tolerance (1e-3) where the block benches use 1e-4, and add rshunt of 1e12 ohm. Both are set in `tidycal/converter.py`.
-- The sampler's isolated wells are in the netlist without their junctions to the isolation rings (the kit's isolbox), because its diode model stopped the operating point at ss_cold. Where it ran, the held samples of the sine moved by 0.7 dB at most (`doc/failures/sampler_tracking_distortion.rst`). Every device is sg13_lv.
+- The sampler's isolated wells are in the netlist without their junctions to the isolation rings (the kit's isolbox), because its diode model stopped the operating point at ss_cold. Where it ran, the held samples of the sine moved by 0.7 dB at most (`doc/failures/sampler_tracking_distortion.rst`).
+- The sampler's boost trim is a thick-oxide MOS capacitor (sg13_hv_nmos), because an lv device leaked 6 nA of gate current at 125 C. Every other device is sg13_lv.
 - Logic outputs reach ngspice through a 20-bit vector because ngspice's Verilator shim reads bits past 31 wrongly, so REG_RDATA and DOUT are not brought out in the cosimulation. The codes reach the benches through the wrapper's log.
