@@ -5,7 +5,7 @@ The locked corners (tt, ss_cold, ss_hot, ff_hot) pair slow transistors with slow
 supply. The specification's ranges allow other pairings, so each block's shortest benches were also run
 once, outside CI, at the crossings below with ``make crossings`` (``signoff/crossings/crossings.toml``,
 schematic blocks, logs in ``build/crossings``). The figures here were read from that run of commit
-5b72be0, and the sampler's rows from a run of its three benches on commit 6cd212e, labelled by reading
+5b72be0, and the sampler's rows from a run of its three benches on commit 36acac2, labelled by reading
 each log.
 
 .. list-table::

@@ -433,9 +433,11 @@ bench).
 
 One line exceeds the budget. The DAC node gives 117.1 uV against 90, as its own row (dac_noise) already
 shows on the extracted DAC. The distortion gives 49.5 uV against 50, almost all of it the comparator
-offset's bow (``doc/failures/model_offset_bow.rst``), and the weight errors give 37.9 uV against 40. The
-sampler's nonlinearity and the preamp's input charge at the hold edge, which the distortion line also
-covers, are not in the model. The held sample's move during the first decisions, which the model's
+offset's bow (``doc/failures/model_offset_bow.rst``), and the weight errors give 37.9 uV against 40. These runs
+came before the model took the track switch's distortion from the sampler_sine deck. That deck gives
+75.8 dB at ss_hot on its own (15 uV rms, schematic, commit 36acac2), and ``design_runs.py`` now lists it
+as a term of the distortion line. The preamp's input charge at the hold edge, which the distortion line
+also covers, is not in the model. The held sample's move during the first decisions, which the model's
 offset run sees only in part (``doc/failures/model_held_sample_kick.rst``), is nearly straight on the
 transistors (3.9% of the input at tt) and adds little distortion there.
 

@@ -8,37 +8,38 @@ Every analog block has been sized over the four locked corners, and the DAC is d
 
 ## Results
 
-Figures come from `bash .ci/run` in a clean clone of commit 30fe484 with an empty HOME, which ended SIGNOFF OPEN: every item that failed stands in `signoff/pending`. Every block except the DAC is simulated from its schematic with estimated wire loads between blocks. The DAC is drawn, and every bench that holds it simulates its extraction (capacitance only, fingers merged per schematic device). The model rows run the real-number model around the RTL, fed at each corner and sample from block runs. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
+Figures come from `bash .ci/run` in a clean clone of commit 36acac2 with an empty HOME, which ended SIGNOFF OPEN: every item that failed stands in `signoff/pending`. Every block except the DAC is simulated from its schematic with estimated wire loads between blocks. The DAC is drawn, and every bench that holds it simulates its extraction (capacitance only, fingers merged per schematic device). The model rows run the real-number model around the RTL, fed at each corner and sample from block runs. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, level |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 1.27 | | | | calibrate, extracted DAC |
-| dc_error | at most 2 LSB | 0.44 | 0.44 | 0.50 | 0.63 | convert, extracted DAC, DC inputs from 0.1 to 0.4 V |
-| top_weight | within 1 LSB | 0.14 | | | | top_weight, extracted DAC |
-| wake | at most 1.5 us | 1.08 | 1.08 | **1.58** | 1.08 | wake, extracted DAC |
+| function_tt | at most 2 LSB | 0.72 | | | | calibrate, extracted DAC |
+| dc_error | at most 2 LSB | 0.66 | 0.78 | 1.27 | 0.77 | convert, extracted DAC, DC inputs from 0.1 to 0.4 V |
+| top_weight | within 1 LSB | 0.11 | | | | top_weight, extracted DAC |
+| wake | at most 1.5 us | 1.08 | **1.58** | **2.08** | 1.08 | wake, extracted DAC |
 | power | at most 600 uW | 584 | | | | power, extracted DAC plus OpenSTA of the routed logic |
-| offset | at most 15 mV | 8.33 | 7.83 | 6.47 | 11.27 | comparator, 20 seeds, schematic |
+| offset | at most 15 mV | 9.72 | 9.59 | 8.26 | 11.14 | comparator, 20 seeds, schematic |
 | redundancy | below 1 LSB | 0.690 | 0.711 | 0.732 | 0.671 | dac_weights, 20 seeds, extracted DAC |
 | settle | at most 15 ns | 10.33 | 12.20 | 12.64 | 8.91 | dac_settle, extracted DAC, in both configurations |
 | noise | at most 100 uV | 65.9 | 51.8 | 83.6 | 92.9 | comparator_noise, worst of 0.1, 0.25 and 0.4 V, estimate from .noise |
-| sndr | at least 54 dB | 54.87 | 55.00 | 54.00 | 54.35 | model, worst of 10 samples |
-| weight_recovery | at most 0.5 LSB | 0.388 | 0.457 | 0.375 | 0.327 | model, worst of 10 samples |
-| model_agreement | at most 1 LSB | **12.1** | **11.6** | **14.6** | **5.5** | convert, noiseless model against the transistors |
+| sndr | at least 54 dB | 55.11 | 55.12 | 54.42 | 54.89 | model, worst of 10 samples, the sampler's distortion included |
+| weight_recovery | at most 0.5 LSB | 0.304 | 0.402 | 0.351 | 0.251 | model, worst of 10 samples |
+| model_agreement | at most 1 LSB | **9.4** | **10.2** | **13.5** | **4.4** | convert, noiseless model against the transistors |
 | logic_bench | 0 failures | 0 | | | | logic, 85 cases |
 | reset_unknown | 0 outputs | 0 | | | | logic, Icarus on the synthesised netlist |
 | setup_slack | at least 0 ns | 0.142 | | | | flow, slow and fast Liberty, 5% derate |
 | hold_slack | at least 0 ns | 0.096 | | | | flow |
 | route_violations | 0 | 0 | | | | flow |
-| sndr_stretch (stretch) | at least 56 dB | 54.87 | 55.00 | 54.00 | 54.35 | model, worst of 10 samples |
+| sndr_stretch (stretch) | at least 56 dB | 55.11 | 55.12 | 54.42 | 54.89 | model, worst of 10 samples |
 | pd_current (stretch) | at most 1 uA at 125 C | 2.35 | 2.17 | 2.17 | 3.89 | powerdown at 125 C, extracted DAC plus Liberty leakage |
-| range_bottom (own) | DOUT at least 32 | 138 | 138 | 147 | 106 | convert, DOUT of 0.1 V, extracted DAC |
-| range_top (own) | DOUT at most 4063 | 3971 | 3971 | 3991 | 3960 | convert, DOUT of 0.4 V, extracted DAC |
+| range_bottom (own) | DOUT at least 32 | 135 | 142 | 153 | 111 | convert, DOUT of 0.1 V, extracted DAC |
+| range_top (own) | DOUT at most 4063 | 3967 | 3973 | 3996 | 3960 | convert, DOUT of 0.4 V, extracted DAC |
 | full_scale (own) | within 1% of tt | 0.09 | 0.41 | 0.62 | 0.22 | dac_weights, extracted DAC |
+| sampler_distortion (own) | at least 70 dB | 81.5 | 75.1 | 75.8 | 83.0 | sampler_sine, held samples of a -1 dBFS sine at 968.75 kHz, schematic |
 | dac_noise (own) | at most 90 uV | **132.1** | **132.4** | **139.2** | **129.4** | dac_noise, worst of VDAC 0.25 and 0.38 V, estimate from .noise |
 | preamp_gain (own) | at least 5 | 6.94 | 8.36 | 5.88 | 5.09 | preamp_op, 0.06 to 0.44 V, schematic |
 | preamp_margin (own) | at least 0 mV | 94.1 | 15.4 | 59.1 | 11.3 | preamp_op, 0.06 to 0.44 V, schematic |
 
-Bold figures miss their limit and stand in `signoff/pending` with their reasons. dc_error, function_tt, model_agreement and the wake's 1 LSB are taken in LSB of the DAC (293 uV at the held sample), because DOUT steps by 29/32 of it. The six DC inputs are 0.1, 0.16, 0.2234, 0.2766, 0.34 and 0.4 V, and no code of them sits on a clamp at any corner. The worst sndr sample, ss_hot sample 3, stands 0.0024 dB above its row. The model's best samples gave 55.51 dB (tt), 55.75 (ss_cold), 54.85 (ss_hot) and 55.32 (ff_hot), and weight errors from 0.09 LSB. The drawn DAC's own configuration (`signoff/dac.toml`) ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match of 187 devices and 29 ports, the project's extraction accepted with 4626 fF of wiring, settle met at every corner, and the fault dac_layout_via caught by LVS. The faults dac_weight_slip (aimed at the redundancy row at tt with two samples), engine_shift and cs_unit_slip were caught in 143 s. The power splits into 437 uW in the transistors and 147 uW in the routed logic. The logic bench's noiseless calibrations keep 0.35 LSB after scaling.
+Bold figures miss their limit and stand in `signoff/pending` with their reasons. dc_error, function_tt, model_agreement and the wake's 1 LSB are taken in LSB of the DAC (293 uV at the held sample), because DOUT steps by 29/32 of it. The six DC inputs are 0.1, 0.16, 0.2234, 0.2766, 0.34 and 0.4 V, and no code of them sits on a clamp at any corner. The worst sndr sample, ss_hot sample 3, stands 0.42 dB above its row with the track switch's distortion included. The model's best samples gave 55.62 dB (tt), 55.70 (ss_cold), 54.92 (ss_hot) and 55.27 (ff_hot), and weight errors from 0.05 LSB. The drawn DAC's own configuration (`signoff/dac.toml`) ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match of 187 devices and 29 ports, the project's extraction accepted with 4626 fF of wiring, settle met at every corner, and the fault dac_layout_via caught by LVS. The faults dac_weight_slip (aimed at the redundancy row at tt with two samples), engine_shift and cs_unit_slip were caught in 143 s. The power splits into 437 uW in the transistors and 147 uW in the routed logic. The logic bench's noiseless calibrations keep 0.35 LSB after scaling.
 
 ## Block diagram
 
@@ -188,7 +189,7 @@ The plan's budgets of 45 minutes and 300 CPU minutes for the whole run and 2 min
 - On transistors the code of a DC input depends on the conversion before it by up to 1 LSB. In the convert runs before the correction took its scale, 0.2234 V read 428.5 LSB at tt after a conversion of 0.170 V and 427.5 after one of 0.2234 V, and the first conversion after the offset capture read 0.5 LSB below the ones after it at ss_cold (wake bench). The convert bench therefore converts every input right after the one before. The cause is not traced.
 - The wake takes 1.58 us at ss_hot against 1.5 us, because the reference returns from the kick of the release with a time constant of about 0.33 us there, and 82% of its gate area is the wake replica. The attempts and their figures are in `doc/failures/bias_wake_reference_recovery.rst`. The row stands as out of reach with this wake scheme.
 - The DAC node's noise is 129 to 139 uV against its 90 uV budget (dac_noise, extracted DAC). The DAC alone on noiseless vbp and vcp gives 108.7 uV at tt and 121.7 uV at ss_hot, white noise of its sources and RL (`doc/failures/dac_node_noise_own.rst`). The row stands as out of reach with this DAC.
-- The model's SNDR is 54.0024 dB at ss_hot sample 3, 0.0024 dB above its row (54.00 to 54.85 dB over the ten samples at ss_hot, 54.35 dB or more elsewhere). At ss_hot the DAC node's noise takes 117 uV of the model's 181 uV where its budget is 90 uV (`doc/model_runs.rst`), so the sample's weight errors and offset bow decide whether it clears 54 dB, and a small change of the model or of the blocks it reads can move it below. DOUT's scale of 29/32, which gives the ends of the input range their room, enlarged its rounding step and took 0.0115 dB from that sample.
+- The model's SNDR is 54.42 dB at its worst sample (ss_hot sample 3, 54.42 to 54.92 dB at ss_hot). It includes the track switch's own distortion, which the sampler_sine deck puts at 75.8 dB at ss_hot (15 uV rms). At ss_hot the DAC node's noise takes 117 uV of the model's 181 uV where its budget is 90 uV (`doc/model_runs.rst`), so a sample's weight errors and offset bow decide its margin. The sampler's two new devices a switch moved the kit's mismatch draws of the preamp and latch in every sample, so the samples cannot be compared one by one with those of earlier runs.
 - The noiseless model differs from the transistors' DC codes by 5.5 to 14.6 LSB. The held sample moves during the first decisions by a charge that depends on its distance from the first trial, 3.9% of the input at tt, and the model's offset run, with the DAC at each level, sees 2.5% of it (`doc/failures/model_held_sample_kick.rst`).
 - The 10-bit code DOUT[11:2] steps by 311 to 313 uV of input on transistors, so 0.1 to 0.4 V uses about 960 of its 1024 codes. The held sample's move makes the transfer about 3.5% steeper than the correction's 29/32 (the datasheet's "Transfer").
 - Weights captured at one end of the temperature range and used at the other gave 54.38 dB at worst in the model's temperature swap (mismatch sample 2, ss_cold to ss_hot), because mismatch lets the weights of one die drift against each other. A full calibration after a large change of temperature is advised (`doc/model_runs.rst`).
