@@ -37,9 +37,10 @@ real-number model (``model/tidycal_model.sv``) and the sign-off configuration of
    * - Calibration
      - offset and weights of bits 7 to 11 at power-on, 158 N + 1 cycles (181 us at N = 32)
    * - Wake from power-down
-     - 17-cycle wake count from the release, then one conversion: 1.08 us at tt, ss_cold and ff_hot
+     - 17-cycle wake count from the release, then one conversion: 1.08 us at tt and ff_hot
    * - SNDR, -1 dBFS near Nyquist
-     - 54.00 to 55.75 dB over 40 model samples at the four corners, 54.35 dB or more outside ss_hot
+     - 54.42 to 55.70 dB over 40 model samples at the four corners, 54.89 dB or more outside ss_hot, the
+       sampler's own distortion included
        (see "Characterisation")
    * - Power while converting
      - 584 uW at tt (437 uW analog, 147 uW logic)
@@ -180,7 +181,7 @@ The correction makes DOUT, in LSB, 29/32 of the sum of the kept weights and the 
 the DAC, 293 uV) less 83.25. DOUT 0 then lies at a DAC level of 0.0870 V and the top code at 0.4180 V.
 Referred to VIN, the held sample's move adds about 3.5% of gain, and the offset capture at 0.172 V sets
 where the line lies. The table gives the transfer on transistors with the extracted DAC, from DOUT at
-0.1 and 0.4 V in the convert bench of the clean-clone run of commit 30fe484.
+0.1 and 0.4 V in the convert bench of the clean-clone run of commit 36acac2.
 
 .. list-table::
    :header-rows: 1
@@ -191,25 +192,25 @@ where the line lies. The table gives the transfer on transistors with the extrac
      - Gain (LSB a 293 uV step of VIN)
      - VIN at DOUT 0 and 4095
    * - tt
-     - 34.50
-     - 992.75
+     - 33.75
+     - 991.75
      - 0.936
-     - 0.0892 to 0.4097 V
+     - 0.0894 to 0.4100 V
    * - ss_cold
-     - 34.50
-     - 992.75
-     - 0.936
-     - 0.0892 to 0.4097 V
+     - 35.50
+     - 993.25
+     - 0.935
+     - 0.0889 to 0.4096 V
    * - ss_hot
-     - 36.75
-     - 997.75
+     - 38.25
+     - 999.00
      - 0.938
-     - 0.0885 to 0.4081 V
+     - 0.0881 to 0.4077 V
    * - ff_hot
-     - 26.50
+     - 27.75
      - 990.00
-     - 0.941
-     - 0.0917 to 0.4105 V
+     - 0.940
+     - 0.0913 to 0.4105 V
 
 The 10-bit code DOUT[11:2] steps by 311 to 313 uV of input, so 0.1 to 0.4 V uses about 960 of its 1024
 codes. The endpoint error of the DC inputs is given in LSB of the DAC (row dc_error).
@@ -263,7 +264,7 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
 (1.08 V, 125 C) and ff_hot (1.32 V, 125 C). Rows with samples hold the worst of 20 (transistors) or 10
 (model) mismatch samples.
 
-.. list-table:: Sign-off run of commit 30fe484 (clean clone, ``bash .ci/run``)
+.. list-table:: Sign-off run of commit 36acac2 (clean clone, ``bash .ci/run``)
    :header-rows: 1
    :widths: 18 16 9 9 9 9 30
 
@@ -276,21 +277,21 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - Bench, level
    * - function_tt
      - at most 2 LSB
-     - 1.27
+     - 0.72
      -
      -
      -
      - calibrate, transistors
    * - dc_error
      - at most 2 LSB
-     - 0.44
-     - 0.44
-     - 0.50
-     - 0.63
+     - 0.66
+     - 0.78
+     - 1.27
+     - 0.77
      - convert, transistors
    * - top_weight
      - within 1 LSB
-     - 0.14
+     - 0.11
      -
      -
      -
@@ -298,8 +299,8 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
    * - wake
      - at most 1.5 us
      - 1.08
-     - 1.08
      - **1.58**
+     - **2.08**
      - 1.08
      - wake, transistors
    * - power
@@ -311,10 +312,10 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - power, transistors and routed logic
    * - offset
      - at most 15 mV
-     - 8.33
-     - 7.83
-     - 6.47
-     - 11.27
+     - 9.72
+     - 9.59
+     - 8.26
+     - 11.14
      - comparator, 20 seeds, schematic
    * - redundancy
      - below 1 LSB
@@ -339,24 +340,24 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - comparator_noise, .noise estimate
    * - sndr
      - at least 54 dB
-     - 54.87
-     - 55.00
-     - 54.00
-     - 54.35
+     - 55.11
+     - 55.12
+     - 54.42
+     - 54.89
      - model, worst of 10 samples
    * - weight_recovery
      - at most 0.5 LSB
-     - 0.388
-     - 0.457
-     - 0.375
-     - 0.327
+     - 0.304
+     - 0.402
+     - 0.351
+     - 0.251
      - model, worst of 10 samples
    * - model_agreement
      - at most 1 LSB
-     - **12.1**
-     - **11.6**
-     - **14.6**
-     - **5.5**
+     - **9.4**
+     - **10.2**
+     - **13.5**
+     - **4.4**
      - convert, model against transistors
    * - logic_bench
      - 0 failures
@@ -395,10 +396,10 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - flow
    * - sndr_stretch
      - at least 56 dB
-     - 54.87
-     - 55.00
-     - 54.00
-     - 54.35
+     - 55.11
+     - 55.12
+     - 54.42
+     - 54.89
      - model, stretch
    * - pd_current
      - at most 1 uA at 125 C
@@ -409,16 +410,16 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - powerdown, stretch
    * - range_bottom
      - DOUT at least 32
-     - 138
-     - 138
-     - 147
-     - 106
+     - 135
+     - 142
+     - 153
+     - 111
      - convert, DOUT of 0.1 V, project row
    * - range_top
      - DOUT at most 4063
-     - 3971
-     - 3971
-     - 3991
+     - 3967
+     - 3973
+     - 3996
      - 3960
      - convert, DOUT of 0.4 V, project row
    * - full_scale
@@ -428,6 +429,13 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - 0.62
      - 0.22
      - dac_weights, project row
+   * - sampler_distortion
+     - at least 70 dB
+     - 81.5
+     - 75.1
+     - 75.8
+     - 83.0
+     - sampler_sine, project row
    * - dac_noise
      - at most 90 uV
      - **132.1**
@@ -460,19 +468,20 @@ Plots
 .. figure:: model_spectrum.png
 
    Spectrum of a -1 dBFS sine near Nyquist after the power-on calibration (model at ss_hot without
-   mismatch, its figures from the blocks at ss_hot, the model part of ``make plots`` with the RTL of
-   commit 30fe484): 54.49 dB.
+   mismatch, its figures from the blocks at ss_hot, the model part of ``make plots`` on commit 36acac2):
+   54.68 dB.
 
 .. figure:: model_sndr.png
 
    SNDR against input frequency at -1 dBFS and against input level near Nyquist (model at ss_hot, the
-   same run). The model has no frequency-dependent term beyond its settling, so the curve against
-   frequency shows the spread of its noise draws (54.37 to 54.50 dB from 11 to 1021 cycles in 2048).
+   same run). Beyond its settling, the model's only term that grows with frequency is the track switch's
+   lag, so the curve against frequency mostly shows the spread of its noise draws (54.56 to 54.88 dB from
+   11 to 1021 cycles in 2048).
 
 .. figure:: model_inl_dnl.png
 
    INL and DNL of the 10-bit code from a ramp over DOUT's whole range, 16 conversions a code (model at
-   ss_hot, noise included, the same run): at most 1.47 LSB and 1.24 LSB of the 10-bit code.
+   ss_hot, noise included, the same run): at most 0.95 LSB and 1.17 LSB of the 10-bit code.
 
 .. figure:: power.png
 
@@ -493,17 +502,19 @@ Plots
 Limitations
 -----------
 
-- The wake takes 1.58 us at ss_hot, where the reference returns from the release's kick with a time
-  constant of about 0.33 us. The first code after the wake is then 3.5 LSB off, and the second is valid.
+- The wake takes 2.08 us at ss_hot, where the reference returns from the release's kick with a time
+  constant of about 0.33 us. The first code after the wake is then 4.1 LSB off, and the third is valid.
+  At ss_cold the first code is 1.4 LSB off and the wake takes 1.58 us.
 - The DAC node's noise is 129 to 139 uV against the 90 uV of the noise budget. The DAC alone gives 109 to
   122 uV, white noise of its sources and RL.
-- The model's SNDR is 54.0024 dB at one ss_hot mismatch sample, 0.0024 dB above the 54 dB row (54.00
-  to 54.85 dB at ss_hot). The DAC node's noise takes 117 uV of the model's 181 uV there, where its budget
-  is 90 uV.
-- The noiseless model's DC codes differ from the transistors' by 5.5 to 14.6 LSB, mostly a gain
+- The model's SNDR is 54.42 dB at its worst ss_hot mismatch sample, 0.42 dB above the 54 dB row
+  (54.42 to 54.92 dB at ss_hot), with the sampler's own distortion of a sine near Nyquist (75.8 dB at
+  ss_hot on transistors) included. The DAC node's noise takes 117 uV of the model's 181 uV there, where
+  its budget is 90 uV.
+- The noiseless model's DC codes differ from the transistors' by 4.4 to 13.5 LSB, mostly a gain
   difference, because the held sample moves during the first decisions by 3.9% of the input and the
   model sees 2.5% of it. The converter on transistors meets its DC error row at every corner with DC
-  inputs at both ends of the range (0.44 to 0.63 LSB).
+  inputs at both ends of the range (0.66 to 1.27 LSB).
 - Weights captured at one end of the temperature range are used at the other with 54.38 dB at worst in
   the model (a mismatch sample from ss_cold to ss_hot). A full calibration (181 us at N = 32) is advised
   after a large change of temperature.

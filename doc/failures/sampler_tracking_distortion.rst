@@ -77,3 +77,9 @@ comparator offsets shifted in 0.25 mV steps over +-4 mV, gave weight errors of 0
 
 With both switches open, the sine deck's operating point at ss_cold found no level for the held node at
 one mismatch sample of the model bench, so the deck starts VS at 0.25 V.
+
+In the clean-clone run of commit 36acac2 the wake at ff_hot took 1.08 us again, but at ss_cold the first
+code after the wake came 1.38 LSB off and the wake took 1.58 us, and at ss_hot 2.08 us. In the same run
+ngspice stopped one comparator seed (ss_hot sample 11) with 'timestep too small' at 2.53 ns, while the
+track switch boosts, so the offset row was measured on 79 of its 80 seeds. Both stand in
+``signoff/pending``.

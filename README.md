@@ -39,7 +39,7 @@ Figures come from `bash .ci/run` in a clean clone of commit 36acac2 with an empt
 | preamp_gain (own) | at least 5 | 6.94 | 8.36 | 5.88 | 5.09 | preamp_op, 0.06 to 0.44 V, schematic |
 | preamp_margin (own) | at least 0 mV | 94.1 | 15.4 | 59.1 | 11.3 | preamp_op, 0.06 to 0.44 V, schematic |
 
-Bold figures miss their limit and stand in `signoff/pending` with their reasons. dc_error, function_tt, model_agreement and the wake's 1 LSB are taken in LSB of the DAC (293 uV at the held sample), because DOUT steps by 29/32 of it. The six DC inputs are 0.1, 0.16, 0.2234, 0.2766, 0.34 and 0.4 V, and no code of them sits on a clamp at any corner. The worst sndr sample, ss_hot sample 3, stands 0.42 dB above its row with the track switch's distortion included. The model's best samples gave 55.62 dB (tt), 55.70 (ss_cold), 54.92 (ss_hot) and 55.27 (ff_hot), and weight errors from 0.05 LSB. The drawn DAC's own configuration (`signoff/dac.toml`) ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match of 187 devices and 29 ports, the project's extraction accepted with 4626 fF of wiring, settle met at every corner, and the fault dac_layout_via caught by LVS. The faults dac_weight_slip (aimed at the redundancy row at tt with two samples), engine_shift and cs_unit_slip were caught in 143 s. The power splits into 437 uW in the transistors and 147 uW in the routed logic. The logic bench's noiseless calibrations keep 0.35 LSB after scaling.
+Bold figures miss their limit and stand in `signoff/pending` with their reasons. dc_error, function_tt, model_agreement and the wake's 1 LSB are taken in LSB of the DAC (293 uV at the held sample), because DOUT steps by 29/32 of it. The six DC inputs are 0.1, 0.16, 0.2234, 0.2766, 0.34 and 0.4 V, and no code of them sits on a clamp at any corner. The worst sndr sample, ss_hot sample 3, stands 0.42 dB above its row with the track switch's distortion included. The model's best samples gave 55.62 dB (tt), 55.70 (ss_cold), 54.92 (ss_hot) and 55.27 (ff_hot), and weight errors from 0.05 LSB. The drawn DAC's own configuration (`signoff/dac.toml`) ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match of 187 devices and 29 ports, the project's extraction accepted with 4626 fF of wiring, settle met at every corner, and the fault dac_layout_via caught by LVS. The faults dac_weight_slip (aimed at the redundancy row at tt with two samples), engine_shift and cs_unit_slip were caught in 215 s. The power splits into 437 uW in the transistors and 147 uW in the routed logic. The logic bench's noiseless calibrations keep 0.35 LSB after scaling.
 
 ## Block diagram
 
