@@ -458,8 +458,8 @@ def sampler_distortion(folder, root):
 
     The deck is the sampler_sine row's own, a -1 dBFS sine at 968.75 kHz on the sampler as the top level
     drives it, so the model and that row read the same run."""
-    result = run(folder, bench_deck(root, "sampler_sine"), "model_sampler_sine")
     name = "model_sampler_sine"
+    result = run(folder, bench_deck(root, "sampler_sine"), name)
     return (number(result.values, "square_per_v", name), number(result.values, "cube_per_v2", name),
             1e-12 * number(result.values, "lag_linear_ps_per_v", name),
             1e-12 * number(result.values, "lag_square_ps_per_v2", name))
