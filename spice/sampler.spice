@@ -8,7 +8,7 @@ XMdlyp ond onb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * switch in its own p-well, which follows the input while on, so its threshold does not move with the input
 XMsw b g a well sg13_lv_nmos w={wsw} l=0.13u
-XMwellon well g a well sg13_lv_nmos w=0.3u l=0.13u
+XMwellon well g a well sg13_lv_nmos w=0.3u l=0.13u     ; small, as it charges only the well
 XMwelloff well gl vss vss sg13_lv_nmos w=0.3u l=0.13u   ; grounds the well once the gate is low, as for a switch in the substrate
 * The well's junctions to its isolation ring are left out, because the kit's isolbox model took the
 * operating point to NaN at ss_cold. Newton from zero with the well floating did the same at one ss_cold
