@@ -39,9 +39,11 @@ real-number model (``model/tidycal_model.sv``) and the sign-off configuration of
    * - Wake from power-down
      - 17-cycle wake count from the release, then one conversion: 1.08 us at tt and ff_hot
    * - SNDR, -1 dBFS near Nyquist
-     - 54.42 to 55.70 dB over 40 model samples at the four corners, 54.89 dB or more outside ss_hot, the
-       sampler's own distortion included
-       (see "Characterisation")
+     - 54.42 to 55.70 dB of DOUT with its two fractional bits over 40 model samples at the four
+       corners, 54.89 dB or more outside ss_hot, the sampler's own distortion included (see
+       "Characterisation"). DOUT[11:2] alone gives less and is not held to the row: 54.03 (tt),
+       54.11 (ss_cold), 53.43 (ss_hot) and 53.90 dB (ff_hot) at the worst sample of each corner, in
+       the clean-clone run of 8db476e.
    * - Power while converting
      - 584 uW at tt (437 uW analog, 147 uW logic)
 
@@ -344,7 +346,7 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - 55.12
      - 54.42
      - 54.89
-     - model, worst of 10 samples
+     - model, DOUT with its two fractional bits, worst of 10 samples
    * - weight_recovery
      - at most 0.5 LSB
      - 0.304

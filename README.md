@@ -21,7 +21,7 @@ Figures come from `bash .ci/run` in a clean clone of commit 8db476e, whose circu
 | redundancy | below 1 LSB | 0.690 | 0.711 | 0.732 | 0.671 | dac_weights, 20 seeds, extracted DAC |
 | settle | at most 15 ns | 10.33 | 12.20 | 12.64 | 8.91 | dac_settle, extracted DAC, in both configurations |
 | noise | at most 100 uV | 65.9 | 51.8 | 83.6 | 92.9 | comparator_noise, worst of 0.1, 0.25 and 0.4 V, estimate from .noise |
-| sndr | at least 54 dB | 55.11 | 55.12 | 54.42 | 54.89 | model, worst of 10 samples, the sampler's distortion included |
+| sndr | at least 54 dB | 55.11 | 55.12 | 54.42 | 54.89 | model, DOUT with its two fractional bits, worst of 10 samples, the sampler's distortion included |
 | weight_recovery | at most 0.5 LSB | 0.304 | 0.402 | 0.351 | 0.251 | model, worst of 10 samples |
 | model_agreement | at most 1 LSB | **9.4** | **10.2** | **13.5** | **4.4** | convert, noiseless model against the transistors |
 | logic_bench | 0 failures | 0 | | | | logic, 85 cases |
@@ -29,7 +29,7 @@ Figures come from `bash .ci/run` in a clean clone of commit 8db476e, whose circu
 | setup_slack | at least 0 ns | 0.142 | | | | flow, slow and fast Liberty, 5% derate |
 | hold_slack | at least 0 ns | 0.096 | | | | flow |
 | route_violations | 0 | 0 | | | | flow |
-| sndr_stretch (stretch) | at least 56 dB | 55.11 | 55.12 | 54.42 | 54.89 | model, worst of 10 samples |
+| sndr_stretch (stretch) | at least 56 dB | 55.11 | 55.12 | 54.42 | 54.89 | model, DOUT with its two fractional bits, worst of 10 samples |
 | pd_current (stretch) | at most 1 uA at 125 C | 2.35 | 2.17 | 2.17 | 3.89 | powerdown at 125 C, extracted DAC plus Liberty leakage |
 | range_bottom (own) | DOUT at least 32 | 135 | 142 | 153 | 111 | convert, DOUT of 0.1 V, extracted DAC |
 | range_top (own) | DOUT at most 4063 | 3967 | 3973 | 3996 | 3960 | convert, DOUT of 0.4 V, extracted DAC |
