@@ -160,7 +160,7 @@ Benches are plain ngspice decks, or Python command benches that write decks arou
 
 ## Simulation time
 
-The clean-clone run above (commit 8db476e) took 36.5 minutes of wall time and 256 CPU minutes on 8 cores (`/usr/bin/time` around `bash .ci/run`), where the model bench now also runs the sampler_sine deck in each of its 40 runs. The rest of this section and its table come from the clean-clone run of 30fe484, which took 29.4 minutes and 207 CPU minutes. Packages and pytest took 0.2 minutes. The OpenROAD flow of the logic took 1.7 minutes, with the cosimulation library and the drawn DAC built beside it, and the drawn DAC's configuration (0.7 minutes) ran beside it too. `signoff/tidycal_sar.toml` took 27.4 minutes, of which its rows took 25.0 and its three planted faults 2.4. signoff starts runs in row order, so the whole-converter runs start first, and the calibrate run (12.6 minutes) was the longest.
+The clean-clone run above (commit 8db476e) took 36.5 minutes of wall time and 256 CPU minutes on 8 cores (`/usr/bin/time` around `bash .ci/run`), where the model bench now also runs the sampler_sine deck in each of its 40 runs. The clean-clone run of 626e19a, which changed documents alone, took 32.9 minutes and 229 CPU minutes. The rest of this section and its table come from the clean-clone run of 30fe484, which took 29.4 minutes and 207 CPU minutes. Packages and pytest took 0.2 minutes. The OpenROAD flow of the logic took 1.7 minutes, with the cosimulation library and the drawn DAC built beside it, and the drawn DAC's configuration (0.7 minutes) ran beside it too. `signoff/tidycal_sar.toml` took 27.4 minutes, of which its rows took 25.0 and its three planted faults 2.4. signoff starts runs in row order, so the whole-converter runs start first, and the calibrate run (12.6 minutes) was the longest.
 
 | Bench | Runs | Minutes, summed | Longest run, minutes | CPU s a clock cycle |
 |---|---|---|---|---|
