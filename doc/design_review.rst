@@ -212,3 +212,8 @@ stands in ``signoff/pending``.
      - blocking
      - Switch in its own p-well following its input, larger boot capacitor.
      - Row ``sampler_distortion``, and ``sndr`` through the model.
+   * - H3
+     - The first code after the wake sat 1.4 LSB off at ss_cold while vbp settled through its filter.
+     - blocking
+     - vbp filter at about 0.5 kohm and 10 pF.
+     - Rows ``wake_first_code`` and ``wake``; ss_hot stays pending.

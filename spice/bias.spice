@@ -75,18 +75,22 @@ XMdp bpd bpd vdd vdd sg13_lv_pmos w=50.4u l=5u ng=336          ; unit fingers at
 XMbpoff bpd pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * vbp filter
-* A small filter only. The array's gate leakage (about 2 nA at 125 C) crosses XRf, and any
-* drop or charge left on the array side decays with XRf times vbp's 40 pF. With 50 kohm that
-* tail moved the first code after a wake by 4 to 7 LSB, with 10 kohm by 1.5 LSB. The bypass
-* still shorts it while waking. The bypass is a long nmos, which conducts at ss_cold with vbp
-* near 0.49 v, beside a pmos for the start of the slew from vdd. Half-size dummies on the array
-* side take back the charge the switches release into vbp when the bypass opens.
-XRf bpd vbp vss rhigh w=0.5u l=0.5u b=0                         ; about 2 kohm, a pole near 2 mhz
+* A small filter only. The array's gate leakage (about 2 nA at 125 C) crosses XRf. When the
+* bypass opens at the end of the wake, vbp settles through XRf and the diode's 1/gm (4.5 to
+* 7 kohm over the corners) into vbp's 30 pF, the array's gates and XCcap, with a time constant
+* of 0.15 to 0.22 us. The first conversion starts as the wake count ends, so its decisions
+* see that tail: with 2 kohm and 20 pF the first code after a wake was 1.4 LSB off at ss_cold.
+* The bypass still shorts the filter while waking. The bypass is a long nmos, which conducts
+* at ss_cold with vbp near 0.49 v, beside a pmos for the start of the slew from vdd. Half-size
+* dummies on the array side take back the charge the switches release into vbp when the
+* bypass opens.
+XRf bpd vbp vss rhigh w=2u l=0.5u b=0                           ; about 0.5 kohm, below the diode's 1/gm
 XMfn bpd bypass vbp vss sg13_lv_nmos w=32u l=0.5u ng=4
 XMfp bpd bypass_n vbp vdd sg13_lv_pmos w=16u l=0.13u ng=2
 XMfnd vbp bypass_n vbp vss sg13_lv_nmos w=24u l=0.5u ng=3
 XMfpd vbp bypass vbp vdd sg13_lv_pmos w=8u l=0.13u
-XCcap vbp vdd cap_cmim w=115u l=115u                            ; 20 pf, mim so no gate leakage crosses xrf
+XCcap vbp vdd cap_cmim w=81u l=81u                              ; 10 pf, mim so no gate leakage crosses xrf; more slows the
+*                                                                 wake's tail, less adds to the dac node's noise
 
 * wake replica
 * A copy of the vbp leg ten times wider at the same density joins bpd for the whole wake
