@@ -37,13 +37,14 @@ real-number model (``model/tidycal_model.sv``) and the sign-off configuration of
    * - Calibration
      - offset and weights of bits 7 to 11 at power-on, 158 N + 1 cycles (181 us at N = 32)
    * - Wake from power-down
-     - 17-cycle wake count from the release, then one conversion: 1.08 us at tt and ff_hot
+     - 17-cycle wake count from the release, then one conversion: 1.08 us at tt, ss_cold and ff_hot;
+       1.58 us at ss_hot, which misses the 1.5 us row
    * - SNDR, -1 dBFS near Nyquist
-     - 54.42 to 55.70 dB of DOUT with its two fractional bits over 40 model samples at the four
-       corners, 54.89 dB or more outside ss_hot, the sampler's own distortion included (see
-       "Characterisation"). DOUT[11:2] alone gives less and is not held to the row: 54.03 (tt),
-       54.11 (ss_cold), 53.43 (ss_hot) and 53.90 dB (ff_hot) at the worst sample of each corner, in
-       the clean-clone run of 8db476e.
+     - 54.12 to 55.45 dB of DOUT with its two fractional bits over 40 model samples at the four
+       corners, 54.74 dB or more outside ss_hot, the sampler's own distortion included (see
+       "Characterisation"). DOUT[11:2] alone gives less and is not held to the row: 53.80 (tt),
+       53.80 (ss_cold), 53.41 (ss_hot) and 53.71 dB (ff_hot) at the worst sample of each corner, in
+       the clean-clone run of c0e2a81.
    * - Power while converting
      - 584 uW at tt (437 uW analog, 147 uW logic)
 
@@ -266,7 +267,7 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
 (1.08 V, 125 C) and ff_hot (1.32 V, 125 C). Rows with samples hold the worst of 20 (transistors) or 10
 (model) mismatch samples.
 
-.. list-table:: Sign-off run of commit 36acac2 (clean clone, ``bash .ci/run``)
+.. list-table:: Sign-off run of commit c0e2a81 (clean clone, ``bash .ci/run``)
    :header-rows: 1
    :widths: 18 16 9 9 9 9 30
 
@@ -279,7 +280,7 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - Bench, level
    * - function_tt
      - at most 2 LSB
-     - 0.72
+     - 1.34
      -
      -
      -
@@ -287,8 +288,8 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
    * - dc_error
      - at most 2 LSB
      - 0.66
-     - 0.78
-     - 1.27
+     - 0.60
+     - 0.83
      - 0.77
      - convert, transistors
    * - top_weight
@@ -301,8 +302,8 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
    * - wake
      - at most 1.5 us
      - 1.08
+     - 1.08
      - **1.58**
-     - **2.08**
      - 1.08
      - wake, transistors
    * - power
@@ -314,24 +315,24 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - power, transistors and routed logic
    * - offset
      - at most 15 mV
-     - 9.72
-     - 9.59
+     - 9.73
+     - 9.58
      - 8.26
      - 11.14
      - comparator, 20 seeds, schematic
    * - redundancy
      - below 1 LSB
-     - 0.690
+     - 0.689
      - 0.711
      - 0.732
      - 0.671
      - dac_weights, 20 seeds
    * - settle
      - at most 15 ns
-     - 10.33
-     - 12.20
-     - 12.64
-     - 8.91
+     - 10.35
+     - 12.27
+     - 12.65
+     - 8.96
      - dac_settle, extracted DAC
    * - noise
      - at most 100 uV
@@ -342,23 +343,23 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - comparator_noise, .noise estimate
    * - sndr
      - at least 54 dB
-     - 55.11
-     - 55.12
-     - 54.42
-     - 54.89
+     - 54.79
+     - 54.82
+     - 54.12
+     - 54.74
      - model, DOUT with its two fractional bits, worst of 10 samples
    * - weight_recovery
      - at most 0.5 LSB
-     - 0.304
-     - 0.402
-     - 0.351
-     - 0.251
+     - 0.340
+     - 0.456
+     - 0.432
+     - 0.292
      - model, worst of 10 samples
    * - model_agreement
      - at most 1 LSB
-     - **9.4**
+     - **10.5**
      - **10.2**
-     - **13.5**
+     - **14.6**
      - **4.4**
      - convert, model against transistors
    * - logic_bench
@@ -398,10 +399,10 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - flow
    * - sndr_stretch
      - at least 56 dB
-     - 55.11
-     - 55.12
-     - 54.42
-     - 54.89
+     - 54.79
+     - 54.82
+     - 54.12
+     - 54.74
      - model, stretch
    * - pd_current
      - at most 1 uA at 125 C
@@ -412,14 +413,14 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - powerdown, stretch
    * - range_bottom
      - DOUT at least 32
-     - 135
+     - 138
      - 142
-     - 153
+     - 151
      - 111
      - convert, DOUT of 0.1 V, project row
    * - range_top
      - DOUT at most 4063
-     - 3967
+     - 3971
      - 3973
      - 3996
      - 3960
@@ -428,9 +429,16 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - within 1% of tt
      - 0.09
      - 0.41
-     - 0.62
-     - 0.22
+     - 0.61
+     - 0.23
      - dac_weights, project row
+   * - wake_first_code
+     - at most 1 LSB
+     - 0.00
+     - 0.28
+     - **3.03**
+     - 0.00
+     - wake, project row
    * - sampler_distortion
      - at least 70 dB
      - 81.5
@@ -440,10 +448,10 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - sampler_sine, project row
    * - dac_noise
      - at most 90 uV
-     - **132.1**
-     - **132.4**
-     - **139.2**
-     - **129.4**
+     - **142.1**
+     - **145.6**
+     - **146.5**
+     - **136.1**
      - dac_noise, project row
    * - preamp_gain
      - at least 5
@@ -460,7 +468,7 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - 11.3
      - preamp_op, project row
 
-Bold figures miss their limit. dc_error, function_tt and model_agreement are in LSB of the DAC (293 uV
+Bold figures miss their limit. dc_error, function_tt, model_agreement and wake_first_code are in LSB of the DAC (293 uV
 at the held sample), of which DOUT's LSB is 32/29. The DC inputs are 0.1, 0.16, 0.2234, 0.2766, 0.34 and
 0.4 V. The transistor rows use the drawn DAC's extraction and every other block's schematic with estimated wire loads. The model rows run the real-number model around the RTL, fed from block runs at the same corner and sample.
 
@@ -504,19 +512,19 @@ Plots
 Limitations
 -----------
 
-- The wake takes 2.08 us at ss_hot, where the reference returns from the release's kick with a time
-  constant of about 0.33 us. The first code after the wake is then 4.1 LSB off, and the third is valid.
-  At ss_cold the first code is 1.4 LSB off and the wake takes 1.58 us.
-- The DAC node's noise is 129 to 139 uV against the 90 uV of the noise budget. The DAC alone gives 109 to
-  122 uV, white noise of its sources and RL.
-- The model's SNDR is 54.42 dB at its worst ss_hot mismatch sample, 0.42 dB above the 54 dB row
-  (54.42 to 54.92 dB at ss_hot), with the sampler's own distortion of a sine near Nyquist (75.8 dB at
-  ss_hot on transistors) included. The DAC node's noise takes 117 uV of the model's 181 uV there, where
-  its budget is 90 uV.
-- The noiseless model's DC codes differ from the transistors' by 4.4 to 13.5 LSB, mostly a gain
+- The wake takes 1.58 us at ss_hot, where the reference returns from the release's kick with a time
+  constant of about 0.33 us. The first code after the wake is then 3.03 LSB off, and the second is
+  valid. At tt, ss_cold and ff_hot the first code is valid (1.08 us).
+- The DAC node's noise is 136 to 147 uV against the 90 uV of the noise budget. The DAC alone gives 109 to
+  122 uV, white noise of its sources and RL. The vbp filter is small (about 0.5 kohm and 10 pF) so that
+  its own tail is gone within the first conversion after a wake.
+- The model's SNDR is 54.12 dB at its worst ss_hot mismatch sample, 0.12 dB above the 54 dB row
+  (54.12 to 54.74 dB at ss_hot), with the sampler's own distortion of a sine near Nyquist (75.8 dB at
+  ss_hot on transistors) included. The DAC node's noise is 146.5 uV there, where its budget is 90 uV.
+- The noiseless model's DC codes differ from the transistors' by 4.4 to 14.6 LSB, mostly a gain
   difference, because the held sample moves during the first decisions by 3.9% of the input and the
   model sees 2.5% of it. The converter on transistors meets its DC error row at every corner with DC
-  inputs at both ends of the range (0.66 to 1.27 LSB).
+  inputs at both ends of the range (0.60 to 0.83 LSB).
 - Weights captured at one end of the temperature range are used at the other with 54.38 dB at worst in
   the model (a mismatch sample from ss_cold to ss_hot). A full calibration (181 us at N = 32) is advised
   after a large change of temperature.

@@ -31,3 +31,10 @@ The filter is now about 0.5 kohm and XCcap 10 pF: the smallest of the three that
 back to 1.58 us, at 5% more on the worst dac_noise figure, a row already unmet. The first code at ss_hot
 stays 3.03 LSB off, the reference's part of the error, so ``wake`` and ``wake_first_code`` stay pending
 there.
+
+The whole-converter rows moved with the filter too (clean-clone run of c0e2a81, against that of 8db476e
+with 2 kohm and 20 pF). function_tt went from 0.72 to 1.34 LSB and model_agreement from 9.4 to 10.5 LSB
+at tt and from 13.5 to 14.6 LSB at ss_hot; the convert and calibrate benches of the 20 pF attempt gave
+the same figures, so the resistor moved them. dc_error at ss_hot went from 1.27 to 0.83 LSB (1.27 with
+20 pF). Through the DAC node's noise the model's worst sndr fell from 54.42 to 54.12 dB (54.29 dB with
+20 pF) and weight_recovery rose from 0.402 to 0.456 LSB at ss_cold; both rows hold.

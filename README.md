@@ -8,38 +8,39 @@ Every analog block has been sized over the four locked corners, and the DAC is d
 
 ## Results
 
-Figures come from `bash .ci/run` in a clean clone of commit 8db476e, whose circuits are those of 36acac2, with an empty HOME, which ended SIGNOFF OPEN: every item that failed stands in `signoff/pending`. Every block except the DAC is simulated from its schematic with estimated wire loads between blocks. The DAC is drawn, and every bench that holds it simulates its extraction (capacitance only, fingers merged per schematic device). The model rows run the real-number model around the RTL, fed at each corner and sample from block runs. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
+Figures come from `bash .ci/run` in a clean clone of commit c0e2a81 with an empty HOME. That run ended SIGNOFF FAIL on one item alone: the pending row of the offset had nothing left under it, because all 80 seeds ran, and the row is now removed. Every other item that failed stands in `signoff/pending`. Every block except the DAC is simulated from its schematic with estimated wire loads between blocks. The DAC is drawn, and every bench that holds it simulates its extraction (capacitance only, fingers merged per schematic device). The model rows run the real-number model around the RTL, fed at each corner and sample from block runs. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, level |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.72 | | | | calibrate, extracted DAC |
-| dc_error | at most 2 LSB | 0.66 | 0.78 | 1.27 | 0.77 | convert, extracted DAC, DC inputs from 0.1 to 0.4 V |
+| function_tt | at most 2 LSB | 1.34 | | | | calibrate, extracted DAC |
+| dc_error | at most 2 LSB | 0.66 | 0.60 | 0.83 | 0.77 | convert, extracted DAC, DC inputs from 0.1 to 0.4 V |
 | top_weight | within 1 LSB | 0.11 | | | | top_weight, extracted DAC |
-| wake | at most 1.5 us | 1.08 | **1.58** | **2.08** | 1.08 | wake, extracted DAC |
+| wake | at most 1.5 us | 1.08 | 1.08 | **1.58** | 1.08 | wake, extracted DAC |
 | power | at most 600 uW | 584 | | | | power, extracted DAC plus OpenSTA of the routed logic |
-| offset | at most 15 mV | 9.72 | 9.59 | 8.26 | 11.14 | comparator, 20 seeds, schematic |
-| redundancy | below 1 LSB | 0.690 | 0.711 | 0.732 | 0.671 | dac_weights, 20 seeds, extracted DAC |
-| settle | at most 15 ns | 10.33 | 12.20 | 12.64 | 8.91 | dac_settle, extracted DAC, in both configurations |
+| offset | at most 15 mV | 9.73 | 9.58 | 8.26 | 11.14 | comparator, 20 seeds, schematic |
+| redundancy | below 1 LSB | 0.689 | 0.711 | 0.732 | 0.671 | dac_weights, 20 seeds, extracted DAC |
+| settle | at most 15 ns | 10.35 | 12.27 | 12.65 | 8.96 | dac_settle, extracted DAC, in both configurations |
 | noise | at most 100 uV | 65.9 | 51.8 | 83.6 | 92.9 | comparator_noise, worst of 0.1, 0.25 and 0.4 V, estimate from .noise |
-| sndr | at least 54 dB | 55.11 | 55.12 | 54.42 | 54.89 | model, DOUT with its two fractional bits, worst of 10 samples, the sampler's distortion included |
-| weight_recovery | at most 0.5 LSB | 0.304 | 0.402 | 0.351 | 0.251 | model, worst of 10 samples |
-| model_agreement | at most 1 LSB | **9.4** | **10.2** | **13.5** | **4.4** | convert, noiseless model against the transistors |
+| sndr | at least 54 dB | 54.79 | 54.82 | 54.12 | 54.74 | model, DOUT with its two fractional bits, worst of 10 samples, the sampler's distortion included |
+| weight_recovery | at most 0.5 LSB | 0.340 | 0.456 | 0.432 | 0.292 | model, worst of 10 samples |
+| model_agreement | at most 1 LSB | **10.5** | **10.2** | **14.6** | **4.4** | convert, noiseless model against the transistors |
 | logic_bench | 0 failures | 0 | | | | logic, 85 cases |
 | reset_unknown | 0 outputs | 0 | | | | logic, Icarus on the synthesised netlist |
 | setup_slack | at least 0 ns | 0.142 | | | | flow, slow and fast Liberty, 5% derate |
 | hold_slack | at least 0 ns | 0.096 | | | | flow |
 | route_violations | 0 | 0 | | | | flow |
-| sndr_stretch (stretch) | at least 56 dB | 55.11 | 55.12 | 54.42 | 54.89 | model, DOUT with its two fractional bits, worst of 10 samples |
+| sndr_stretch (stretch) | at least 56 dB | 54.79 | 54.82 | 54.12 | 54.74 | model, DOUT with its two fractional bits, worst of 10 samples |
 | pd_current (stretch) | at most 1 uA at 125 C | 2.35 | 2.17 | 2.17 | 3.89 | powerdown at 125 C, extracted DAC plus Liberty leakage |
-| range_bottom (own) | DOUT at least 32 | 135 | 142 | 153 | 111 | convert, DOUT of 0.1 V, extracted DAC |
-| range_top (own) | DOUT at most 4063 | 3967 | 3973 | 3996 | 3960 | convert, DOUT of 0.4 V, extracted DAC |
-| full_scale (own) | within 1% of tt | 0.09 | 0.41 | 0.62 | 0.22 | dac_weights, extracted DAC |
+| range_bottom (own) | DOUT at least 32 | 138 | 142 | 151 | 111 | convert, DOUT of 0.1 V, extracted DAC |
+| range_top (own) | DOUT at most 4063 | 3971 | 3973 | 3996 | 3960 | convert, DOUT of 0.4 V, extracted DAC |
+| full_scale (own) | within 1% of tt | 0.09 | 0.41 | 0.61 | 0.23 | dac_weights, extracted DAC |
+| wake_first_code (own) | at most 1 LSB | 0.00 | 0.28 | **3.03** | 0.00 | wake, first code after the wake, extracted DAC |
 | sampler_distortion (own) | at least 70 dB | 81.5 | 75.1 | 75.8 | 83.0 | sampler_sine, held samples of a -1 dBFS sine at 968.75 kHz, schematic |
-| dac_noise (own) | at most 90 uV | **132.1** | **132.4** | **139.2** | **129.4** | dac_noise, worst of VDAC 0.25 and 0.38 V, estimate from .noise |
+| dac_noise (own) | at most 90 uV | **142.1** | **145.6** | **146.5** | **136.1** | dac_noise, worst of VDAC 0.25 and 0.38 V, estimate from .noise |
 | preamp_gain (own) | at least 5 | 6.94 | 8.36 | 5.88 | 5.09 | preamp_op, 0.06 to 0.44 V, schematic |
 | preamp_margin (own) | at least 0 mV | 94.1 | 15.4 | 59.1 | 11.3 | preamp_op, 0.06 to 0.44 V, schematic |
 
-Bold figures miss their limit and stand in `signoff/pending` with their reasons. dc_error, function_tt, model_agreement and the wake's 1 LSB are taken in LSB of the DAC (293 uV at the held sample), because DOUT steps by 29/32 of it. The six DC inputs are 0.1, 0.16, 0.2234, 0.2766, 0.34 and 0.4 V, and no code of them sits on a clamp at any corner. The worst sndr sample, ss_hot sample 3, stands 0.42 dB above its row with the track switch's distortion included. The model's best samples gave 55.62 dB (tt), 55.70 (ss_cold), 54.92 (ss_hot) and 55.27 (ff_hot), and weight errors from 0.05 LSB. The drawn DAC's own configuration (`signoff/dac.toml`) ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match of 187 devices and 29 ports, the project's extraction accepted with 4626 fF of wiring, settle met at every corner, and the fault dac_layout_via caught by LVS. The faults dac_weight_slip (aimed at the redundancy row at tt with two samples), engine_shift and cs_unit_slip were caught in 215 s. The power splits into 437 uW in the transistors and 147 uW in the routed logic. The logic bench's noiseless calibrations keep 0.35 LSB after scaling.
+Bold figures miss their limit and stand in `signoff/pending` with their reasons. dc_error, function_tt, model_agreement and the wake's 1 LSB are taken in LSB of the DAC (293 uV at the held sample), because DOUT steps by 29/32 of it. The six DC inputs are 0.1, 0.16, 0.2234, 0.2766, 0.34 and 0.4 V, and no code of them sits on a clamp at any corner. The worst sndr sample, ss_hot sample 8, stands 0.12 dB above its row with the track switch's distortion included. The model's best samples gave 55.45 dB (tt), 55.29 (ss_cold), 54.74 (ss_hot) and 55.06 (ff_hot), and weight errors from 0.06 LSB. The drawn DAC's own configuration (`signoff/dac.toml`) ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match of 187 devices and 29 ports, the project's extraction accepted with 4626 fF of wiring, settle met at every corner, and the fault dac_layout_via caught by LVS. The faults dac_weight_slip (aimed at the redundancy row at tt with two samples), engine_shift and cs_unit_slip were caught in 172 s. The power splits into 437 uW in the transistors and 147 uW in the routed logic. The logic bench's noiseless calibrations keep 0.35 LSB after scaling.
 
 ## Block diagram
 
@@ -57,7 +58,7 @@ Bold figures miss their limit and stand in `signoff/pending` with their reasons.
 
 | Block | File | Contents |
 |---|---|---|
-| bias | `spice/bias.spice` | NMOS reference of 4 um channels with every bottom drain held near 0.24 V by low-voltage cascodes, vbp diode at the DAC's current density (20 uA) behind a 2 kohm filter and 20 pF of MIM, vcp divided from a diode leg, preamp tail diode (10 uA), a ten-times replica of the vbp diode switched in for the whole wake count, kick-cancelling dummies, power-down switches |
+| bias | `spice/bias.spice` | NMOS reference of 4 um channels with every bottom drain held near 0.24 V by low-voltage cascodes, vbp diode at the DAC's current density (20 uA) behind a 0.5 kohm filter and 10 pF of MIM, vcp divided from a diode leg, preamp tail diode (10 uA), a ten-times replica of the vbp diode switched in for the whole wake count, kick-cancelling dummies, power-down switches |
 | dac | `spice/dac.spice` | Half-LSB unit sources (0.15/5 um), bits 0 to 6 as separate units, bits 7 to 11 and the 205-LSB pedestal as unit-wide fingers, cascodes, steering pairs in their own wells, RL of 2.5 kohm |
 | sampler | `spice/sampler.spice` | Bootstrapped track switch and calibration switch from VDAC, each in its own p-well that follows its input while on, boot capacitors of 9.5 by 9.5 um, Cs of 2 pF |
 | preamp | `spice/preamp.spice` | PMOS pair near weak inversion (120 uA tail at tt) with 12 kohm rppd loads, NMOS bleed sinks taking about 60% of the pair current, MOS load capacitors, tail switched off and common-source node clamped while sampling, kick cancellation |
@@ -145,7 +146,7 @@ Benches are plain ngspice decks, or Python command benches that write decks arou
 | convert | dc_error, model_agreement, range_bottom, range_top | DAC weights from operating points, offset-only calibration at N = 1, one conversion for each of six DC inputs from 0.1 to 0.4 V (DOUT at both ends printed), back to back from READY with each input stepped a quarter cycle after the hold edge of the conversion before its own, and the noiseless model with the same weights and the comparator's offsets from the model's offset run at 0.1, 0.25 and 0.4 V, which captures its own offset, on the same inputs |
 | calibrate | function_tt | Full power-on calibration at N = 1, then the six DC inputs through the engine's own correction |
 | top_weight | top_weight | Bits 7 to 10 written from the DAC block's weights and W11 written 16 LSB below the block's bit 11, so an engine that never stores W11 fails the row, then the engine measures bit 11 at N = 4 |
-| wake | wake | The four conversions of 0.2766 V from READY, 30 cycles of power-down, then the first code within 1 LSB of the mean of the four |
+| wake | wake, wake_first_code | The four conversions of 0.2766 V from READY, 30 cycles of power-down, then the first code within 1 LSB of the mean of the four |
 | power | power | Supply current over the six conversions from READY, plus OpenSTA power of the routed logic with its clock tree and parasitics, with the activity of a gate-level Icarus run of 100 conversions |
 | powerdown | pd_current | Supply current in power-down with the clock stopped, plus the logic's Liberty leakage |
 | model | sndr, weight_recovery, sndr_stretch | Weights, pedestal, comparator offsets at 0.1, 0.25 and 0.4 V, comparator and DAC-node noise, Cs with its kT/C and droop, the track switch's distortion from the sampler_sine deck, and the trial's settling from block runs at the corner and sample, then the model around the RTL in Verilator: power-on calibration at N = 32 and a -1 dBFS sine of 1021 cycles in 2048 conversions. Runs of the same sources share one Verilator build in `build/model` |
@@ -160,7 +161,7 @@ Benches are plain ngspice decks, or Python command benches that write decks arou
 
 ## Simulation time
 
-The clean-clone run above (commit 8db476e) took 36.5 minutes of wall time and 256 CPU minutes on 8 cores (`/usr/bin/time` around `bash .ci/run`), where the model bench now also runs the sampler_sine deck in each of its 40 runs. The clean-clone run of 626e19a, which changed documents alone, took 32.9 minutes and 229 CPU minutes. The rest of this section and its table come from the clean-clone run of 30fe484, which took 29.4 minutes and 207 CPU minutes. Packages and pytest took 0.2 minutes. The OpenROAD flow of the logic took 1.7 minutes, with the cosimulation library and the drawn DAC built beside it, and the drawn DAC's configuration (0.7 minutes) ran beside it too. `signoff/tidycal_sar.toml` took 27.4 minutes, of which its rows took 25.0 and its three planted faults 2.4. signoff starts runs in row order, so the whole-converter runs start first, and the calibrate run (12.6 minutes) was the longest.
+The clean-clone run above (commit c0e2a81) took 32.1 minutes of wall time and 227 CPU minutes on 8 cores (`/usr/bin/time` around `bash .ci/run`), where the model bench also runs the sampler_sine deck in each of its 40 runs. The rest of this section and its table come from the clean-clone run of 30fe484, which took 29.4 minutes and 207 CPU minutes. Packages and pytest took 0.2 minutes. The OpenROAD flow of the logic took 1.7 minutes, with the cosimulation library and the drawn DAC built beside it, and the drawn DAC's configuration (0.7 minutes) ran beside it too. `signoff/tidycal_sar.toml` took 27.4 minutes, of which its rows took 25.0 and its three planted faults 2.4. signoff starts runs in row order, so the whole-converter runs start first, and the calibrate run (12.6 minutes) was the longest.
 
 | Bench | Runs | Minutes, summed | Longest run, minutes | CPU s a clock cycle |
 |---|---|---|---|---|
@@ -187,17 +188,17 @@ The plan's budgets of 45 minutes and 300 CPU minutes for the whole run and 2 min
 ## Limitations
 
 - On transistors the code of a DC input depends on the conversion before it by up to 1 LSB. In the convert runs before the correction took its scale, 0.2234 V read 428.5 LSB at tt after a conversion of 0.170 V and 427.5 after one of 0.2234 V, and the first conversion after the offset capture read 0.5 LSB below the ones after it at ss_cold (wake bench). The convert bench therefore converts every input right after the one before. The cause is not traced.
-- The wake takes 1.58 us at ss_hot against 1.5 us, because the reference returns from the kick of the release with a time constant of about 0.33 us there, and 82% of its gate area is the wake replica. The attempts and their figures are in `doc/failures/bias_wake_reference_recovery.rst`. The row stands as out of reach with this wake scheme.
-- The DAC node's noise is 129 to 139 uV against its 90 uV budget (dac_noise, extracted DAC). The DAC alone on noiseless vbp and vcp gives 108.7 uV at tt and 121.7 uV at ss_hot, white noise of its sources and RL (`doc/failures/dac_node_noise_own.rst`). The row stands as out of reach with this DAC.
-- The model's SNDR is 54.42 dB at its worst sample (ss_hot sample 3, 54.42 to 54.92 dB at ss_hot). It includes the track switch's own distortion, which the sampler_sine deck puts at 75.8 dB at ss_hot (15 uV rms). At ss_hot the DAC node's noise takes 117 uV of the model's 181 uV where its budget is 90 uV (`doc/model_runs.rst`), so a sample's weight errors and offset bow decide its margin. The sampler's two new devices a switch moved the kit's mismatch draws of the preamp and latch in every sample, so the samples cannot be compared one by one with those of earlier runs.
-- The noiseless model differs from the transistors' DC codes by 5.5 to 14.6 LSB. The held sample moves during the first decisions by a charge that depends on its distance from the first trial, 3.9% of the input at tt, and the model's offset run, with the DAC at each level, sees 2.5% of it (`doc/failures/model_held_sample_kick.rst`).
+- The wake takes 1.58 us at ss_hot against 1.5 us, and the first code after it is 3.03 LSB of the DAC off there, because the reference returns from the kick of the release with a time constant of about 0.33 us, and 82% of its gate area is the wake replica. The attempts and their figures are in `doc/failures/bias_wake_reference_recovery.rst` and `doc/failures/bias_wake_filter_settling.rst`. The row stands as out of reach with this wake scheme.
+- The DAC node's noise is 136 to 147 uV against its 90 uV budget (dac_noise, extracted DAC). It was 129 to 139 uV with the vbp filter at 2 kohm and 20 pF, which left the first code after the wake 1.4 LSB off at ss_cold (`doc/failures/bias_wake_filter_settling.rst`). The DAC alone on noiseless vbp and vcp gives 108.7 uV at tt and 121.7 uV at ss_hot, white noise of its sources and RL (`doc/failures/dac_node_noise_own.rst`). The row stands as out of reach with this DAC.
+- The model's SNDR is 54.12 dB at its worst sample (ss_hot sample 8, 54.12 to 54.74 dB at ss_hot). It includes the track switch's own distortion, which the sampler_sine deck puts at 75.8 dB at ss_hot (15 uV rms). At ss_hot the DAC node's noise is 146.5 uV (dac_noise) where its budget is 90 uV, so a sample's weight errors and offset bow decide its margin. The sampler's two new devices a switch moved the kit's mismatch draws of the preamp and latch in every sample, so the samples cannot be compared one by one with those of earlier runs.
+- The noiseless model differs from the transistors' DC codes by 4.4 to 14.6 LSB. The held sample moves during the first decisions by a charge that depends on its distance from the first trial, 3.9% of the input at tt, and the model's offset run, with the DAC at each level, sees 2.5% of it (`doc/failures/model_held_sample_kick.rst`).
 - The 10-bit code DOUT[11:2] steps by 311 to 313 uV of input on transistors, so 0.1 to 0.4 V uses about 960 of its 1024 codes. The held sample's move makes the transfer about 3.5% steeper than the correction's 29/32 (the datasheet's "Transfer").
 - Weights captured at one end of the temperature range and used at the other gave 54.38 dB at worst in the model's temperature swap (mismatch sample 2, ss_cold to ss_hot), because mismatch lets the weights of one die drift against each other. A full calibration after a large change of temperature is advised (`doc/model_runs.rst`).
 - Without noise the calibration resolves a weight to 0.35 LSB after scaling in the logic bench (0.59 LSB with the earlier dither of quarter-LSB steps, `doc/failures/logic_dither_half_lsb.rst` and `doc/failures/calibration_lower_bit_mismatch.rst`).
 - The comparator's noise meets its 100 uV row with 93 uV at ff_hot and 0.1 V, above the 80 uV design target.
 - At the crossings ff_hot_low and ff_hot_slow_passives the preamp's gain at 0.06 V falls to 4.92 to 4.95, and at ss_cold_fast_passives the DAC's highest X node reaches 0.589 V (`doc/crossings.rst`). A preamp that mended both crossings slowed the wake at ss_hot from 1.58 to 2.08 us and was set aside (`doc/failures/preamp_crossing_level.rst`).
 - VDAC's own capacitance in the drawn DAC is 66 to 130 fF from 0.06 to 0.38 V but 356 fF at 0.44 V, where the on switches are in triode and their X nodes appear on VDAC (a 1 MHz AC run at tt on the extraction). The settle row steps to 0.227 V and is met.
-- The bias's two 20 pF MIM capacitors (pin to reference gate, and vbp) take about as much area as the DAC array.
+- The bias's MIM capacitors (20 pF from the pin to the reference gate, 10 pF on vbp) take about 19800 um2, three quarters of the drawn DAC's 155 by 170 um.
 - The flow times both Liberty corners on one nominal SPEF, so the RC corners are not modelled.
 - The whole-converter runs use ngspice's default relative tolerance (1e-3) where the block benches use 1e-4, and add rshunt of 1e12 ohm. Both are set in `tidycal/converter.py`.
 - The sampler's isolated wells are in the netlist without their junctions to the isolation rings (the kit's isolbox), because its diode model stopped the operating point at ss_cold. Where it ran, the held samples of the sine moved by 0.7 dB at most (`doc/failures/sampler_tracking_distortion.rst`).
