@@ -8,7 +8,7 @@ Every analog block has been sized over the four locked corners, and the DAC is d
 
 ## Results
 
-Figures come from `bash .ci/run` in a clean clone of commit c0e2a81 with an empty HOME. That run ended SIGNOFF FAIL on one item alone: the pending row of the offset had nothing left under it, because all 80 seeds ran, and the row is now removed. Every other item that failed stands in `signoff/pending`. Every block except the DAC is simulated from its schematic with estimated wire loads between blocks. The DAC is drawn, and every bench that holds it simulates its extraction (capacitance only, fingers merged per schematic device). The model rows run the real-number model around the RTL, fed at each corner and sample from block runs. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
+Figures come from `bash .ci/run` in a clean clone of commit c0e2a81 with an empty HOME. That run ended SIGNOFF FAIL on one item alone: the pending row of the offset had nothing left under it, because all 80 seeds ran. The clean-clone run of 19936e1, which removed that row and changed documents alone, gave the same figures and ended SIGNOFF OPEN: every item that failed stands in `signoff/pending`. Every block except the DAC is simulated from its schematic with estimated wire loads between blocks. The DAC is drawn, and every bench that holds it simulates its extraction (capacitance only, fingers merged per schematic device). The model rows run the real-number model around the RTL, fed at each corner and sample from block runs. Corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, level |
 |---|---|---|---|---|---|---|
@@ -161,7 +161,7 @@ Benches are plain ngspice decks, or Python command benches that write decks arou
 
 ## Simulation time
 
-The clean-clone run above (commit c0e2a81) took 32.1 minutes of wall time and 227 CPU minutes on 8 cores (`/usr/bin/time` around `bash .ci/run`), where the model bench also runs the sampler_sine deck in each of its 40 runs. The rest of this section and its table come from the clean-clone run of 30fe484, which took 29.4 minutes and 207 CPU minutes. Packages and pytest took 0.2 minutes. The OpenROAD flow of the logic took 1.7 minutes, with the cosimulation library and the drawn DAC built beside it, and the drawn DAC's configuration (0.7 minutes) ran beside it too. `signoff/tidycal_sar.toml` took 27.4 minutes, of which its rows took 25.0 and its three planted faults 2.4. signoff starts runs in row order, so the whole-converter runs start first, and the calibrate run (12.6 minutes) was the longest.
+The clean-clone run above (commit c0e2a81) took 32.1 minutes of wall time and 227 CPU minutes on 8 cores (`/usr/bin/time` around `bash .ci/run`), where the model bench also runs the sampler_sine deck in each of its 40 runs. The clean-clone run of 19936e1 took 31.5 minutes and 221 CPU minutes. The rest of this section and its table come from the clean-clone run of 30fe484, which took 29.4 minutes and 207 CPU minutes. Packages and pytest took 0.2 minutes. The OpenROAD flow of the logic took 1.7 minutes, with the cosimulation library and the drawn DAC built beside it, and the drawn DAC's configuration (0.7 minutes) ran beside it too. `signoff/tidycal_sar.toml` took 27.4 minutes, of which its rows took 25.0 and its three planted faults 2.4. signoff starts runs in row order, so the whole-converter runs start first, and the calibrate run (12.6 minutes) was the longest.
 
 | Bench | Runs | Minutes, summed | Longest run, minutes | CPU s a clock cycle |
 |---|---|---|---|---|
