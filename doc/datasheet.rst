@@ -468,8 +468,8 @@ the sign-off run named under it. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 
      - 11.3
      - preamp_op, project row
 
-Bold figures miss their limit. dc_error, function_tt, model_agreement and wake_first_code are in LSB of the DAC (293 uV
-at the held sample), of which DOUT's LSB is 32/29. The DC inputs are 0.1, 0.16, 0.2234, 0.2766, 0.34 and
+Bold figures miss their limit. dc_error, function_tt, model_agreement and wake_first_code are in LSB of
+the DAC (293 uV at the held sample), of which DOUT's LSB is 32/29. The DC inputs are 0.1, 0.16, 0.2234, 0.2766, 0.34 and
 0.4 V. The transistor rows use the drawn DAC's extraction and every other block's schematic with estimated wire loads. The model rows run the real-number model around the RTL, fed from block runs at the same corner and sample.
 
 Plots
@@ -517,7 +517,7 @@ Limitations
   valid. At tt, ss_cold and ff_hot the first code is valid (1.08 us).
 - The DAC node's noise is 136 to 147 uV against the 90 uV of the noise budget. The DAC alone gives 109 to
   122 uV, white noise of its sources and RL. The vbp filter is small (about 0.5 kohm and 10 pF) so that
-  its own tail is gone within the first conversion after a wake.
+  the first code after a wake is valid at tt, ss_cold and ff_hot.
 - The model's SNDR is 54.12 dB at its worst ss_hot mismatch sample, 0.12 dB above the 54 dB row
   (54.12 to 54.74 dB at ss_hot), with the sampler's own distortion of a sine near Nyquist (75.8 dB at
   ss_hot on transistors) included. The DAC node's noise is 146.5 uV there, where its budget is 90 uV.

@@ -16,7 +16,8 @@ the wake at ss_hot"). The same deck at reltol 1e-4 gave the same codes at ss_col
 ss_hot, so the error is not numerical. A copy of the bias-only wake bench gave the opposite sign at
 ss_cold, so it does not stand in for the converter here.
 
-Attempts, each in the wake bench at the four corners (schematic with the extracted DAC):
+Attempts, each a run of the wake and dac_noise benches at the four corners on 53fcc58 with the bias
+changed as named (schematic with the extracted DAC; dac_noise on the extracted DAC):
 
 - XRf at about 0.5 kohm (rhigh 2 by 0.5 um) with XCcap at 20 pF: first codes 0, 0.28, 3.03 and
   0.55 LSB off at tt, ss_cold, ss_hot and ff_hot, the wake 1.08 us at every corner except ss_hot

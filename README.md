@@ -198,7 +198,7 @@ The plan's budgets of 45 minutes and 300 CPU minutes for the whole run and 2 min
 - The comparator's noise meets its 100 uV row with 93 uV at ff_hot and 0.1 V, above the 80 uV design target.
 - At the crossings ff_hot_low and ff_hot_slow_passives the preamp's gain at 0.06 V falls to 4.92 to 4.95, and at ss_cold_fast_passives the DAC's highest X node reaches 0.589 V (`doc/crossings.rst`). A preamp that mended both crossings slowed the wake at ss_hot from 1.58 to 2.08 us and was set aside (`doc/failures/preamp_crossing_level.rst`).
 - VDAC's own capacitance in the drawn DAC is 66 to 130 fF from 0.06 to 0.38 V but 356 fF at 0.44 V, where the on switches are in triode and their X nodes appear on VDAC (a 1 MHz AC run at tt on the extraction). The settle row steps to 0.227 V and is met.
-- The bias's MIM capacitors (20 pF from the pin to the reference gate, 10 pF on vbp) take about 19800 um2, three quarters of the drawn DAC's 155 by 170 um.
+- The bias's MIM capacitors (20 pF from the pin to the reference gate, 10 pF on vbp) take about 19800 um2 by their sizes in the schematic `spice/bias.spice` (not drawn), three quarters of the drawn DAC's 26323 um2 (dac.area_um2 in the clean-clone run of c0e2a81).
 - The flow times both Liberty corners on one nominal SPEF, so the RC corners are not modelled.
 - The whole-converter runs use ngspice's default relative tolerance (1e-3) where the block benches use 1e-4, and add rshunt of 1e12 ohm. Both are set in `tidycal/converter.py`.
 - The sampler's isolated wells are in the netlist without their junctions to the isolation rings (the kit's isolbox), because its diode model stopped the operating point at ss_cold. Where it ran, the held samples of the sine moved by 0.7 dB at most (`doc/failures/sampler_tracking_distortion.rst`).
